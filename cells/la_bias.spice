@@ -1,0 +1,94 @@
+* ==============================================================================
+* la_bias.spice    Mirror bias, power-down and common-mode reference
+* ==============================================================================
+
+.subckt la_bias iref pd fast vbg vbb vbd vref vcm pdi pdb fasti fastb vdd vss
+
+* ------------------------------------------------------------------------------
+* Control inverters
+* ------------------------------------------------------------------------------
+
+* pd
+xipdn pdb pd  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipdp pdb pd  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xibpn pdi pdb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xibpp pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* fast
+xifn fastb fast  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xifp fastb fast  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xibfn fasti fastb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xibfp fasti fastb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ------------------------------------------------------------------------------
+* Reference input
+* ------------------------------------------------------------------------------
+
+* The series switch opens the iref path in power-down, so the reference source
+* draws nothing; the diode gate is then clamped to vss.
+xsref iref pdb nref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32   $ 70 mV drop at 100 uA, tt
+xdref nref nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ unit diode, 20 uA/um, gm/ID 9.4 (nfet tt L 0.25)
+xcref nref pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* PMOS line
+* ------------------------------------------------------------------------------
+
+xmpn vbp nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32    $ 2 units, 200 uA
+xmpd vbp vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=5.8 pd=33.16 ps=38.32   $ 6.7 uA/um, gm/ID 8 (pfet tt L 0.25)
+xcbp vbp pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* NMOS gate lines
+* ------------------------------------------------------------------------------
+
+* Each line has its own 200 uA diode of two units. About 2 pF of tail gates on
+* vbg then settle in roughly 10 ns at ss_cold, well inside the 50 ns allowed.
+
+* Gain cells
+xpg  ng  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=5.8 pd=33.16 ps=38.32
+xdg  ng  ng  vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xrg  ng  vbg vss sky130_fd_pr__res_high_po w=1.41 l=2.0                                            $ 0.74 kohm: isolates the diode from tail kickback
+xcg  vbg pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Buffer
+xpb  nb  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=5.8 pd=33.16 ps=38.32
+xdb  nb  nb  vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xrb  nb  vbb vss sky130_fd_pr__res_high_po w=1.41 l=2.0
+xcb  vbb pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Offset loop
+xpd  vbd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=5.8 pd=33.16 ps=38.32
+xdd  vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xcd  vbd pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Offset loop reference
+* ------------------------------------------------------------------------------
+
+* Replica of one correction pair side: a tail unit and a pair device stacked as
+* diodes, so vref tracks what the correction pair needs over the corners.
+xpr  vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=2 ad=2.18 as=4.35 pd=16.58 ps=33.16    $ 100 uA
+xdr1 vref vref nr1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xdr2 nr1  nr1  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcr  vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                   $ 0.8 pF against kickback from the pair
+xcrp vref pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Termination common mode
+* ------------------------------------------------------------------------------
+
+* Replica of a gain-cell load drop. In power-down the PMOS feed switch opens,
+* so no current flows from vdd through the replica into the driving stage.
+xrv  vdd nv  vss sky130_fd_pr__res_high_po w=1.41 l=16.6                                           $ 4 kohm at 100 uA: vdd - 0.4 V
+xnv  nv  nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit, 100 uA
+xrf  nv  nf  vss sky130_fd_pr__res_high_po w=1.41 l=8.2                                            $ 2 kohm feed
+xsv  nf  pdi vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Estimated wire load, removed once drawn
+cwg vbg vss 20f
+cwb vbb vss 20f
+cwd vbd vss 10f
+cwp vbp vss 10f
+
+.ends

@@ -1,0 +1,272 @@
+# ==============================================================================
+# test_measure.py    Measure post scripts on synthetic records
+# ==============================================================================
+
+import filecmp
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, ROOT)
+
+from perlim import measure  # noqa: E402
+
+PRBS = ["prbs", "--ui-ps", "800", "--start-ns", "2", "--lead-bits", "16", "--bits", "127"]
+WAKE = ["wake", "--en-ns", "10", "--period-ns", "1.6"]
+FIGURE = re.compile(r"^([a-z_]+) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$")
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("make_cases", os.path.join(CASES, "make_cases.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def parse(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"stdout line is not 'name = number': {line!r}"
+        assert match[1] not in figures, f"figure {match[1]} printed twice"
+        figures[match[1]] = float(match[2])
+    return figures
+
+
+def run(capsys, arguments, name):
+    status = measure.main(arguments + ["--file", os.path.join(CASES, name)])
+    stdout, stderr = capsys.readouterr()
+    return status, parse(stdout), stderr
+
+
+def run_module(arguments, cwd=ROOT, env=None):
+    environment = dict(os.environ, PYTHONPATH=ROOT, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    environment.update(env or {})
+    return subprocess.run([sys.executable, "-m", "perlim.measure"] + arguments, cwd=cwd,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+# ------------------------------------------------------------------------------
+# Pattern and records
+# ------------------------------------------------------------------------------
+
+def test_prbs7_sequence():
+    bits = measure.prbs7(2 * 127)
+    assert bits[:8] == [1, 1, 1, 1, 1, 1, 1, 0]
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert bits[:127] == load_generator().lfsr_prbs7(127)
+
+    # the complement is no shift of the sequence
+    complement = [1 - bit for bit in bits[:127]]
+    assert all(complement != bits[shift:shift + 127] for shift in range(127))
+
+
+def test_records_match_generator(tmp_path):
+    names = load_generator().write_all(str(tmp_path))
+    assert len(names) == len(set(names)) >= 30
+    match, mismatch, errors = filecmp.cmpfiles(CASES, str(tmp_path), names, shallow=False)
+    assert not mismatch and not errors, f"regenerate tests/cases: {mismatch + errors}"
+
+
+def test_repeated_time_point_accepted():
+    time, vd = measure.read_waveform(os.path.join(CASES, "prbs_clean_d0.dat"))
+    assert np.any(np.diff(time) == 0)
+    assert time.size == vd.size
+
+
+def test_crossings_hysteresis():
+    time = np.arange(9) * 1e-10
+    vd = np.array([-1.0, -1.0, 0.05, -0.05, 0.0, 1.0, 1.0, -1.0, -1.0])
+    times, directions = measure.crossings(time, vd, 0.1)
+    assert list(directions) == [1, -1]
+    assert times[0] == pytest.approx(4e-10)
+    assert times[1] == pytest.approx(6.5e-10)
+
+
+# ------------------------------------------------------------------------------
+# PRBS eye
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", [
+    "prbs_clean_d0.dat", "prbs_clean_d2.dat", "prbs_clean_d7.dat",
+    "prbs_slow_edge.dat", "prbs_glitch.dat",
+])
+def test_prbs_clean(capsys, name):
+    status, figures, stderr = run(capsys, PRBS, name)
+    assert status == 0, stderr
+    assert set(figures) == {"vout_mvpp", "ddj_ui", "bit_errors"}
+    assert figures["vout_mvpp"] == pytest.approx(500, rel=0.01)
+    assert abs(figures["ddj_ui"]) < 0.002
+    assert figures["bit_errors"] == 0
+
+
+# Edges are moved by two known amounts, so the peak-to-peak is their difference
+# (40 + 20 ps and 60 + 20 ps at 800 ps).
+@pytest.mark.parametrize("name, ddj", [
+    ("prbs_ddj_fall.dat",      0.075),
+    ("prbs_ddj_rise.dat",      0.075),
+    ("prbs_ddj_big_late.dat",  0.100),
+    ("prbs_ddj_big_early.dat", 0.100),
+])
+def test_prbs_ddj(capsys, name, ddj):
+    status, figures, stderr = run(capsys, PRBS, name)
+    assert status == 0, stderr
+    assert figures["ddj_ui"] == pytest.approx(ddj, abs=0.01)
+    assert figures["vout_mvpp"] == pytest.approx(500, rel=0.01)
+    assert figures["bit_errors"] == 0
+
+
+def test_prbs_inverted(capsys):
+    status, figures, stderr = run(capsys, PRBS, "prbs_inverted.dat")
+    assert status == 0, stderr
+    assert figures["vout_mvpp"] == pytest.approx(-500, rel=0.01)
+    assert figures["bit_errors"] >= 50
+
+
+def test_prbs_half_amplitude(capsys):
+    status, figures, stderr = run(capsys, PRBS, "prbs_half.dat")
+    assert status == 0, stderr
+    assert figures["vout_mvpp"] == pytest.approx(250, rel=0.01)
+    assert figures["bit_errors"] == 0
+
+
+def test_prbs_stuck(capsys):
+    status, figures, stderr = run(capsys, PRBS, "prbs_stuck.dat")
+    assert status == 0
+    assert set(figures) == {"vout_mvpp", "bit_errors"}
+    assert figures["bit_errors"] >= 60
+    assert abs(figures["vout_mvpp"]) < 1
+    assert "never crosses zero" in stderr
+
+
+def test_prbs_few_edges(capsys):
+    status, figures, stderr = run(capsys, PRBS, "prbs_partial.dat")
+    assert status == 0
+    assert "ddj_ui" not in figures
+    assert figures["bit_errors"] >= 20
+    assert "edges found" in stderr
+
+
+# ------------------------------------------------------------------------------
+# Wake
+# ------------------------------------------------------------------------------
+
+# en at 10 ns, toggling from 12 ns with 1.6 ns periods. The early cases are bad
+# for periods 0 to 9 (end 28 ns), the late ones for 30 to 34 (end 68 ns), and
+# the stretched one has eight 2.0 ns periods (end 28 ns).
+@pytest.mark.parametrize("name, wake, periods", [
+    ("wake_early40.dat",   18.0, 40),
+    ("wake_early60.dat",   18.0, 40),
+    ("wake_late40.dat",    58.0, 50),
+    ("wake_late60.dat",    58.0, 50),
+    ("wake_stretched.dat", 18.0, 40),
+    ("wake_within.dat",     2.0, 40),
+])
+def test_wake(capsys, name, wake, periods):
+    status, figures, stderr = run(capsys, WAKE, name)
+    assert status == 0, stderr
+    assert figures["wake_ns"] == pytest.approx(wake, abs=0.01)
+    assert figures["periods"] == periods
+    assert 45 <= figures["duty_last_pct"] <= 55
+
+
+def test_wake_relaxing_duty(capsys):
+    # duty 70 % falling by 0.2 / 30 each period reaches 55 % at period 22.5, 48.0 ns
+    status, figures, stderr = run(capsys, WAKE, "wake_relax.dat")
+    assert status == 0, stderr
+    assert abs(figures["wake_ns"] - 38.0) <= 1.6
+    assert figures["duty_last_pct"] == pytest.approx(50, abs=0.1)
+    assert figures["periods"] == 60
+
+
+@pytest.mark.parametrize("name, wake, periods", [
+    ("wake_stops.dat", 70.0, 20),
+    ("wake_dead.dat",  50.0, 0),
+])
+def test_wake_not_toggling(capsys, name, wake, periods):
+    status, figures, stderr = run(capsys, WAKE, name)
+    assert status == 0
+    assert figures["wake_ns"] == pytest.approx(wake, abs=1e-6)
+    assert figures["periods"] == periods
+    assert "record end" in stderr
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments", [PRBS, WAKE], ids=["prbs", "wake"])
+@pytest.mark.parametrize("name, problem", [
+    ("missing.dat",     "not found"),
+    ("empty.dat",       "empty file"),
+    ("header_only.dat", "no data rows"),
+    ("no_header.dat",   "no header"),
+    ("no_vd.dat",       "no 'vd' column"),
+    ("truncated.dat",   "line 11: row has 1 of 2 fields"),
+    ("garbled.dat",     "line 11: non-numeric"),
+    ("nan.dat",         "line 11: non-finite"),
+    ("backwards.dat",   "line 12: time goes backwards"),
+])
+def test_bad_record(capsys, arguments, name, problem):
+    status, figures, stderr = run(capsys, arguments, name)
+    assert status == 2
+    assert figures == {}
+    assert len(stderr.splitlines()) == 1
+    assert name in stderr and problem in stderr
+
+
+@pytest.mark.parametrize("arguments, name", [
+    (PRBS[:-1] + ["254"], "prbs_clean_d2.dat"),
+    (["prbs", "--start-ns", "10"], "prbs_clean_d2.dat"),
+    (WAKE, "wake_cut.dat"),
+    (["wake", "--en-ns", "75"], "wake_early40.dat"),
+], ids=["prbs_bits", "prbs_start", "wake_cut", "wake_late_en"])
+def test_record_too_short(capsys, arguments, name):
+    status, figures, stderr = run(capsys, arguments, name)
+    assert status == 2
+    assert figures == {}
+    assert name in stderr and "record ends at" in stderr
+
+
+# ------------------------------------------------------------------------------
+# Module entry
+# ------------------------------------------------------------------------------
+
+def test_module_prbs():
+    result = run_module(PRBS + ["--file", os.path.join(CASES, "prbs_ddj_fall.dat")])
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout)
+    assert figures["ddj_ui"] == pytest.approx(0.075, abs=0.01)
+    assert figures["bit_errors"] == 0
+
+
+def test_module_stuck_exits_zero():
+    result = run_module(PRBS + ["--file", os.path.join(CASES, "prbs_stuck.dat")])
+    assert result.returncode == 0
+    assert "ddj_ui" not in parse(result.stdout)
+
+
+def test_module_bad_record_exits_two():
+    result = run_module(WAKE + ["--file", os.path.join(CASES, "garbled.dat")])
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "garbled.dat" in result.stderr
+
+
+def test_module_signoff_dir(tmp_path):
+    result = run_module(WAKE + ["--file", "wake_late60.dat"], cwd=str(tmp_path),
+                        env={"SIGNOFF_DIR": CASES})
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["wake_ns"] == pytest.approx(58.0, abs=0.01)
+
+    result = run_module(WAKE + ["--file", "wake_late60.dat"], cwd=CASES, env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 2
+    assert "not found" in result.stderr
