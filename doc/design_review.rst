@@ -1,0 +1,129 @@
+.. ==============================================================================
+.. design_review.rst    Review findings of the perlim plan
+.. ==============================================================================
+
+====================
+perlim design review
+====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases by hand and reported only faults that they could
+show. A second reading of the plan added cases R1 to R4. The table below gives
+each failing case, its severity, the fix and the run that covers it. A run
+named as covering a case is a bench of signoff/perlim.toml unless it says
+otherwise, and doc/design_notes.rst holds the recorded runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ss_hot, 20 mV offset: a linear filter loop with the OTA pinned reaches
+       20 mV of correction only after about 0.7 us, so the wake row fails.
+     - serious
+     - The loop integrates, and fast mode raises its slew to 0.15 mV/ns or
+       more at the input.
+     - wake at every corner, wake_mismatch, and a recorded tt wake run with a
+       20 mV source offset.
+   * - 2
+     - ss_cold DC: the correction pair's gates sat on a PMOS diode level of
+       0.45 V to 0.65 V, so the pair was off and the loop gain near zero.
+     - serious
+     - The correction pair's reference comes from la_bias, the pre-filter
+       shifts the OTA input down, and the OTA mirror uses short PMOS devices.
+     - The la_dcoc DC table at ss_cold and ff_hot, and dcoc_loop at every
+       corner.
+   * - 3
+     - A 30 dB finite-gain loop with x3 limited leaves a 20 mV offset at 60 %
+       duty.
+     - serious
+     - The integrator nulls the mean of x3's output. The OTA offset referred
+       to x3 is held under 8 mV (3 sigma).
+     - wake at every corner, wake_mismatch, ddj_small_mismatch.
+   * - 4
+     - pd high still sank the 100 uA reference, and the power-down row read vdd
+       alone.
+     - serious
+     - pd opens the iref path, iref comes from a PMOS mirror, and ipd_ua counts
+       vdd and iref together.
+     - power at tt.
+   * - 5
+     - The gain cell's phase margin said nothing about its damping, and is
+       undefined where the local loop gain stays under one.
+     - serious
+     - The cell is held to 1 dB of closed-loop peaking, driven and loaded by
+       cells. The loop gain t0 is printed for the record.
+     - gain_loop at every corner.
+   * - 6
+     - PRBS benches starting from the operating point measured a loop state
+       that data never reaches.
+     - serious
+     - With an integrating loop the two equilibria differ by under 0.1 mV, so
+       the benches keep the operating-point start.
+     - A recorded tt prbs_small run with a 0.5 us lead-in of data in fast
+       mode, compared with the operating-point start.
+   * - 7
+     - Without mismatch the wake row never exercised the loop at the slow
+       corners.
+     - moderate
+     - The wake sources carry a 10 mV differential DC offset at every corner.
+     - wake at every corner.
+   * - 8
+     - A 30 dB loop left 0.32 mV of offset, and a 0.45 mA correction tail
+       covered only 19 mV at -40 C.
+     - moderate
+     - The integrator removes the chain term, and the correction tail is
+       0.6 mA for a range of 25 mV at every corner.
+     - ddj_small_mismatch and wake_mismatch.
+   * - 9
+     - The fast crossover spread from 4.3 MHz to 24.6 MHz, with the pre-filter
+       pole only 2.4 times above it at ff_cold.
+     - moderate
+     - Every other loop pole lies at least five times above the fast-mode
+       crossover of the same corner.
+     - dcoc_loop fast_pm_deg at every corner.
+   * - 10
+     - At ss_cold the 100 uA diode alone charged about 10 pF of tail gates in
+       90 ns, beyond the 50 ns allowed for the bias.
+     - moderate
+     - Each gate line has its own 200 uA diode, and the lines carry about
+       2 pF each.
+     - wake at ss_cold, with the bias settling time printed.
+   * - R1
+     - In power-down the vcm reference rose to vdd while a DC-coupled driver
+       stayed near vdd - 0.4 V, so about 100 uA flowed from vdd into the
+       driver. A bench source that followed vcm hid it.
+     - serious
+     - A PMOS switch opens the vcm feed in power-down. The power and wake
+       benches hold the source common mode at its enabled level while pd is
+       high.
+     - power at tt (vcm_pd and ipd_ua).
+   * - R2
+     - The sequencer's 125 MHz clock alone can exceed 10 uA of power-down
+       current, and a co-simulated sequencer draws no supply current.
+     - serious
+     - Not built yet. la_wake must gate clk at its input during sleep with a
+       glitch-free gate that en opens and that closes after pd is set, and
+       its sleep current with clk running is added to ipd_ua.
+     - Pending (la_wake).
+   * - R3
+     - An integrator tied to a reference that sits at a rail in power-down is
+       released holding the rail, so every wake starts at full correction of
+       one sign.
+     - serious
+     - See doc/design_notes.rst, section on the offset loop.
+     - wake at both offset signs.
+   * - R4
+     - Once data limits x3 the loop slows about six times, so a fast mode
+       tuned at 3 MHz to 8 MHz misses the 250 ns settling budget.
+     - serious
+     - See doc/design_notes.rst, section on the offset loop.
+     - wake at every corner, dcoc_loop.
