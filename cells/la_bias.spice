@@ -25,8 +25,11 @@ xibfp fasti fastb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * ------------------------------------------------------------------------------
 
 * The series switch opens the iref path in power-down, so the reference source
-* draws nothing; the diode gate is then clamped to vss.
-xsref iref pdb nref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32   $ 70 mV drop at 100 uA, tt
+* draws nothing, and the diode gate is then clamped to vss. It is a full
+* transmission gate because the node sits near 1 V, where an NMOS alone is
+* nearly off at ss_cold.
+xsrn iref pdb nref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+xsrp iref pdi nref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=27.16
 xdref nref nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ unit diode, 20 uA/um, gm/ID 9.4 (nfet tt L 0.25)
 xcref nref pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -35,7 +38,7 @@ xcref nref pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * ------------------------------------------------------------------------------
 
 xmpn vbp nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32    $ 2 units, 200 uA
-xmpd vbp vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=5.8 pd=33.16 ps=38.32   $ 6.7 uA/um, gm/ID 8 (pfet tt L 0.25)
+xmpd vbp vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=12 ad=13.05 as=14.5 pd=97.48 ps=104.0   $ 2.2 uA/um, gm/ID 12 to 14 (pfet L 0.25): keeps vbp near 0.5 V at ss_cold, so xmpn stays saturated
 xcbp vbp pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
@@ -46,19 +49,19 @@ xcbp vbp pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * vbg then settle in roughly 10 ns at ss_cold, well inside the 50 ns allowed.
 
 * Gain cells
-xpg  ng  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=5.8 pd=33.16 ps=38.32
+xpg  ng  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=12 ad=13.05 as=14.5 pd=97.48 ps=104.0
 xdg  ng  ng  vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xrg  ng  vbg vss sky130_fd_pr__res_high_po w=1.41 l=2.0                                            $ 0.74 kohm: isolates the diode from tail kickback
 xcg  vbg pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Buffer
-xpb  nb  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=5.8 pd=33.16 ps=38.32
+xpb  nb  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=12 ad=13.05 as=14.5 pd=97.48 ps=104.0
 xdb  nb  nb  vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xrb  nb  vbb vss sky130_fd_pr__res_high_po w=1.41 l=2.0
 xcb  vbb pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Offset loop
-xpd  vbd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.25 nf=4 ad=4.35 as=5.8 pd=33.16 ps=38.32
+xpd  vbd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=12 ad=13.05 as=14.5 pd=97.48 ps=104.0
 xdd  vbd vbd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xcd  vbd pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -66,11 +69,12 @@ xcd  vbd pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * Offset loop reference
 * ------------------------------------------------------------------------------
 
-* Replica of one correction pair side: a tail unit and a pair device stacked as
-* diodes, so vref tracks what the correction pair needs over the corners.
-xpr  vref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=2 ad=2.18 as=4.35 pd=16.58 ps=33.16    $ 100 uA
-xdr1 vref vref nr1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdr2 nr1  nr1  vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Replica of the conducting side of the offset correction pair at full steer:
+* a pair device at its density over a resistor that stands for the tail's
+* saturation voltage, so vref tracks what the pair needs over the corners.
+xpr  vref vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.25 nf=6 ad=13.05 as=13.05 pd=93.48 ps=93.48   $ 100 uA at the density of xmpd
+xdr  vref vref nr1 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74     $ 6.7 uA/um, the pair's density at 0.6 mA
+xrr  nr1  vss  vss sky130_fd_pr__res_high_po w=1.41 l=9.6                                           $ 2.5 kohm: 0.25 V for the tail
 xcr  vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                   $ 0.8 pF against kickback from the pair
 xcrp vref pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
