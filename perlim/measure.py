@@ -340,7 +340,10 @@ def build_parser():
     wake = commands.add_parser(
         "wake", help="time from en until the 1010 output duty cycle holds",
         description="The record must run to at least en + 4 periods.")
-    wake.add_argument("--file", required=True, help="wrdata record with columns time and vd")
+    wake.add_argument("--file", required=True, action="append",
+                      help="wrdata record with columns time and vd; repeat with --label for several")
+    wake.add_argument("--label", action="append", default=[],
+                      help="name of each record, giving wake_LABEL_ns; wake_ns is then the worst")
     wake.add_argument("--en-ns", type=float, required=True, help="time en is asserted in ns")
     wake.add_argument("--period-ns", type=_positive, default=1.6, help="pattern period in ns")
     return parser
@@ -352,25 +355,61 @@ def _format(value):
     return f"{value:.6g}"
 
 
-def main(argv=None):
-    args = build_parser().parse_args(argv)
-    path = resolve_path(args.file)
+def _wake_records(args, parser):
+    """Measure each wake record; with labels, wake_ns is the worst of them."""
+    if len(args.file) > 1 and len(args.label) != len(args.file):
+        parser.error("give one --label for each --file when there are several records")
+    if len(args.file) == 1 and len(args.label) > 1:
+        parser.error("give at most one --label for one record")
+    if len(set(args.label)) != len(args.label):
+        parser.error("labels must differ")
 
-    try:
-        time, vd = read_waveform(path)
-        if args.command == "prbs":
+    results = []
+    for index, name in enumerate(args.file):
+        path = resolve_path(name)
+        try:
+            time, vd = read_waveform(path)
+            figures, notes = measure_wake(time, vd, args.en_ns * 1e-9, args.period_ns * 1e-9)
+        except MeasureError as error:
+            print(f"measure wake: error: {path}: {error}", file=sys.stderr)
+            return None
+        for note in notes:
+            print(f"measure wake: {path}: {note}", file=sys.stderr)
+        label = args.label[index] if args.label else None
+        results.append((label, figures))
+
+    if len(results) == 1 and results[0][0] is None:
+        return results[0][1]
+    combined = {}
+    for label, figures in results:
+        combined[f"wake_{label}_ns"] = figures["wake_ns"]
+        combined[f"periods_{label}"] = figures["periods"]
+    combined["wake_ns"] = max(figures["wake_ns"] for _, figures in results)
+    return combined
+
+
+def main(argv=None):
+    parser = build_parser()
+    args = parser.parse_args(argv)
+
+    if args.command == "wake":
+        figures = _wake_records(args, parser)
+        if figures is None:
+            return 2
+    else:
+        path = resolve_path(args.file)
+        try:
+            time, vd = read_waveform(path)
             if args.bits == 0:
                 raise MeasureError("no bits to measure (--bits 0)")
             figures, notes = measure_prbs(time, vd, args.start_ns * 1e-9, args.ui_ps * 1e-12,
                                           args.lead_bits, args.bits)
-        else:
-            figures, notes = measure_wake(time, vd, args.en_ns * 1e-9, args.period_ns * 1e-9)
-    except MeasureError as error:
-        print(f"measure {args.command}: error: {path}: {error}", file=sys.stderr)
-        return 2
+        except MeasureError as error:
+            print(f"measure prbs: error: {path}: {error}", file=sys.stderr)
+            return 2
+        for note in notes:
+            print(f"measure prbs: {path}: {note}", file=sys.stderr)
 
-    for note in notes:
-        print(f"measure {args.command}: {path}: {note}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {_format(value)}")
     return 0

@@ -199,6 +199,43 @@ def test_wake_not_toggling(capsys, name, wake, periods):
     assert "record end" in stderr
 
 
+def run_pair(capsys, first, second, labels=("pos", "neg")):
+    arguments = WAKE + ["--file", os.path.join(CASES, first), "--label", labels[0],
+                        "--file", os.path.join(CASES, second), "--label", labels[1]]
+    status = measure.main(arguments)
+    stdout, stderr = capsys.readouterr()
+    return status, parse(stdout), stderr
+
+
+# early cases wake at 18 ns, late ones at 58 ns
+@pytest.mark.parametrize("first, second, first_wake, second_wake", [
+    ("wake_early40.dat", "wake_late60.dat", 18.0, 58.0),
+    ("wake_late60.dat",  "wake_early40.dat", 58.0, 18.0),
+])
+def test_wake_worst_of_two(capsys, first, second, first_wake, second_wake):
+    status, figures, stderr = run_pair(capsys, first, second)
+    assert status == 0, stderr
+    assert figures["wake_pos_ns"] == pytest.approx(first_wake, abs=0.01)
+    assert figures["wake_neg_ns"] == pytest.approx(second_wake, abs=0.01)
+    assert figures["wake_ns"] == pytest.approx(58.0, abs=0.01)
+
+
+def test_wake_worst_with_bad_record(capsys):
+    status, figures, stderr = run_pair(capsys, "wake_early40.dat", "garbled.dat")
+    assert status == 2
+    assert figures == {}
+    assert "garbled.dat" in stderr
+
+
+def test_wake_labels_required(capsys):
+    arguments = WAKE + ["--file", os.path.join(CASES, "wake_early40.dat"),
+                        "--file", os.path.join(CASES, "wake_late60.dat")]
+    with pytest.raises(SystemExit) as stop:
+        measure.main(arguments)
+    assert stop.value.code == 2
+    assert "--label" in capsys.readouterr().err
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
