@@ -74,7 +74,7 @@ xcd  vbd pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * saturation voltage, so vref tracks what the pair needs over the corners.
 xpr  vref vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.25 nf=6 ad=13.05 as=13.05 pd=93.48 ps=93.48   $ 100 uA at the density of xmpd
 xdr  vref vref nr1 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74     $ 6.7 uA/um, the pair's density at 0.6 mA
-xrr  nr1  vss  vss sky130_fd_pr__res_high_po w=1.41 l=9.6                                           $ 2.5 kohm: 0.25 V for the tail
+xrr  nr1  vss  vss sky130_fd_pr__res_high_po w=1.41 l=14.0                                          $ 3.5 kohm: 0.35 V, so the tail stays saturated at full steer
 xcr  vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                   $ 0.8 pF against kickback from the pair
 xcrp vref pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -30,11 +30,11 @@ xr3n sense_n vss     vss sky130_fd_pr__res_high_po w=2.85 l=235.5
 * ------------------------------------------------------------------------------
 
 * The reference device hangs from vref rather than vbn: vref carries the
-* replica's 0.25 V across res_high_po, so the current loses most of its
+* replica's 0.35 V across res_high_po, so the current loses most of its
 * sheet-resistance corner and keeps a rising temperature slope. Both keep the
 * normal-mode crossover inside its window.
-xbr  bias_p   vref     bias_r vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32    $ 4.5 uA at tt
-xrb  bias_r   vss      vss sky130_fd_pr__res_high_po w=0.35 l=117.5                                         $ 110 kohm
+xbr  bias_p   vref     bias_r vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32    $ 2.6 uA at tt
+xrb  bias_r   vss      vss sky130_fd_pr__res_high_po w=0.35 l=160.0                                         $ 150 kohm
 xbpd bias_p   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbpf bias_f   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbpn bias_n   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,12 +92,13 @@ xsr  integ    pd       vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * ------------------------------------------------------------------------------
 
 * integ above vref sinks more from osp, which lowers the x1 output that rises
-* with the input. Eight units give 32 mV of range at 24 mS.
+* with the input. Ten units hold the range above 25 mV at the pins at every
+* corner, where eight lost the tail's saturation at full steer at ss_cold.
 xcp  osp      integ    corr_p vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28   $ 4.4 uA/um at balance, gm/ID near 16 (nfet tt L 0.15)
 xcn  osn      vref     corr_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
 xrcp corr_p   corr_tail vss sky130_fd_pr__res_high_po w=2.85 l=0.5                                      $ 0.2 kohm
 xrcn corr_n   corr_tail vss sky130_fd_pr__res_high_po w=2.85 l=0.5
-xct  corr_tail vbn     vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64  $ 8 units
+xct  corr_tail vbn     vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8  $ 10 units
 
 * Estimated wire load, removed once drawn
 cwsp sense_p  vss 5f
