@@ -64,19 +64,27 @@ xn4c integ    ngate    nmir_2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 a
 
 * The same OTA at 60 times the current, degenerated between split tails, so
 * that its crossover reaches 9 MHz and it slews the integrator at 1.5 V/us.
-xft1 ftail_1  bias_f   vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16    $ 9 uA at tt
-xft2 ftail_2  bias_f   vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xfs1 fsrc_1   fast     ftail_1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfs2 fsrc_2   fast     ftail_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* It runs in both modes, and fast only steers its output between integ and
+* vref. Switching its tails off instead left its mirror and cascode nodes to
+* discharge into integ for about 100 ns after fast fell, a kick of about
+* 1 mV at the input.
+xft1 fsrc_1   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16    $ 9 uA at tt
+xft2 fsrc_2   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xrf  fsrc_1   fsrc_2   vss sky130_fd_pr__res_high_po w=0.35 l=25.94                                      $ 25 kohm
 xf1  fcas_1   sense_p  fsrc_1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xf2  fcas_2   sense_n  fsrc_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xf1c fgate    tap_p    fcas_1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
-xf2c integ    tap_n    fcas_2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xf2c fout     tap_n    fcas_2 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64
 xf3  fmir_1   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xf4  fmir_2   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xf3c fgate    fgate    fmir_1 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xf4c integ    fgate    fmir_2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xf4c fout     fgate    fmir_2 vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+
+* Output steering
+xsin fout     fast     integ vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsip fout     fastb    integ vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsrn fout     fastb    vref  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrp fout     fast     vref  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Integrator
