@@ -33,11 +33,11 @@ xr3n sense_n vss     vss sky130_fd_pr__res_high_po w=2.85 l=235.5
 * replica's 0.35 V across res_high_po, so the current loses most of its
 * sheet-resistance corner and keeps a rising temperature slope. Both keep the
 * normal-mode crossover inside its window.
-xbr  bias_p   vref     bias_r vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32    $ 2.6 uA at tt
-xrb  bias_r   vss      vss sky130_fd_pr__res_high_po w=0.35 l=160.0                                         $ 150 kohm
-xbpd bias_p   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbpf bias_f   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbpn bias_n   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbr  bias_p   vref     bias_r vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ 2.4 uA at tt
+xrb  bias_r   vss      vss sky130_fd_pr__res_high_po w=0.35 l=154.0                                         $ 144 kohm
+xbpd bias_p   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ short and wide, so xbr keeps 0.17 V at ss_cold
+xbpf bias_f   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpn bias_n   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbfd bias_f   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbnd bias_n   bias_n   vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=15 ad=4.35 as=4.35 pd=38.7 ps=38.7     $ 15 segments of the normal tail
 
