@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/perlim.toml
 BENCHES := ac prbs_small prbs_large wake power gain_loop dcoc_loop
 
-.PHONY: all build check-stimulus tt test pytest signoff tables clean
+.PHONY: all build check-stimulus tt records test pytest signoff tables clean
 
 all: tt
 
@@ -35,6 +35,35 @@ tt: build
 	@set -e; for bench in $(BENCHES); do \
 	    echo "== $$bench at tt"; \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
+	done
+
+# ------------------------------------------------------------------------------
+# Record runs at the typical corner
+# ------------------------------------------------------------------------------
+
+RECORDS := build/records
+
+$(RECORDS)/prbs7_lead.inc: perlim/stimulus.py perlim/measure.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m perlim.stimulus --out $@ --lead-bits 651
+
+$(RECORDS)/prbs7_preamble.inc: perlim/stimulus.py perlim/measure.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m perlim.stimulus --out $@ --preamble-bits 190
+
+records: $(RECORDS)/prbs7_lead.inc $(RECORDS)/prbs7_preamble.inc
+	signoff sim benches/records/records.toml prbs_lead --corner tt --samples 0 --out $(RECORDS)/prbs_lead
+	signoff sim benches/records/records.toml prbs_preamble --corner tt --samples 0 --out $(RECORDS)/prbs_preamble
+	signoff sim $(CONFIG) prbs_small --corner tt --samples 0 --out $(RECORDS)/prbs_small
+	signoff sim $(CONFIG) wake --corner tt --samples 0 --at offset_open=20m --out $(RECORDS)/wake_20mv
+	@set -e; for corner in ss_cold ff_hot; do \
+	    signoff sim benches/records/records.toml dc_dcoc --corner $$corner --samples 0 --schematic --out $(RECORDS)/dc_dcoc_$$corner; \
+	    sed -n '/^device/,/^Note/p' $(RECORDS)/dc_dcoc_$$corner/spec/dc_dcoc/$$corner/run.log; \
+	done
+	@set -e; for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    signoff sim benches/records/records.toml range --corner $$corner --samples 0 --out $(RECORDS)/range_$$corner; \
+	    echo "== range at $$corner"; \
+	    grep -A8 '^pins_mv' $(RECORDS)/range_$$corner/spec/range/$$corner/run.log; \
 	done
 
 # ------------------------------------------------------------------------------
