@@ -55,7 +55,9 @@ records: $(RECORDS)/prbs7_lead.inc $(RECORDS)/prbs7_preamble.inc
 	signoff sim benches/records/records.toml prbs_lead --corner tt --samples 0 --out $(RECORDS)/prbs_lead
 	signoff sim benches/records/records.toml prbs_preamble --corner tt --samples 0 --out $(RECORDS)/prbs_preamble
 	signoff sim $(CONFIG) prbs_small --corner tt --samples 0 --out $(RECORDS)/prbs_small
-	signoff sim $(CONFIG) wake --corner tt --samples 0 --at offset_open=20m --out $(RECORDS)/wake_20mv
+	signoff sim $(CONFIG) wake --corner tt --samples 0 --at offset_open=20m --out $(RECORDS)/wake_tt_20mv
+	signoff sim $(CONFIG) wake --corner tt --samples 0 --at offset_open=40m --out $(RECORDS)/wake_tt_40mv
+	signoff sim $(CONFIG) wake --corner ss_hot --samples 0 --at offset_open=40m --out $(RECORDS)/wake_ss_hot_40mv
 	@set -e; for corner in ss_cold ff_hot; do \
 	    signoff sim benches/records/records.toml dc_dcoc --corner $$corner --samples 0 --schematic --out $(RECORDS)/dc_dcoc_$$corner; \
 	    sed -n '/^device/,/^Note/p' $(RECORDS)/dc_dcoc_$$corner/spec/dc_dcoc/$$corner/run.log; \

@@ -46,6 +46,7 @@ xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
 
 .control
 set num_threads=1
+save vdd#branch vcm inp inn outp outn
 
 * Operating point
 op
@@ -63,10 +64,12 @@ let target = gain_db - 3
 meas ac bw_hz when hdb=target cross=last
 let bw_mhz = bw_hz / 1e6
 meas ac peak_db max hdb
-let peaking_db = peak_db - gain_db
-print gain_db bw_mhz peaking_db
+let rise_db = peak_db - gain_db
+print gain_db bw_mhz rise_db
 
-* Input noise, pin to pin gain
+* Input noise, pin to pin gain. The noise analysis needs the save list
+* cleared and keeps only its spectra.
+delete all
 noise v(outp, outn) vsp dec 20 1meg 1g
 setplot noise2
 let vn_in_uvrms = onoise_total / 10^($gain_text / 20) * 1e6

@@ -95,7 +95,7 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        90 ns, beyond the 50 ns allowed for the bias.
      - moderate
      - Each gate line has its own 200 uA diode, and the lines carry about
-       2 pF each.
+       2 pF each. The wake bench prints bias_settle_ns.
      - wake at ss_cold, with the bias settling time printed.
    * - R1
      - In power-down the vcm reference rose to vdd while a DC-coupled driver
@@ -119,11 +119,15 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        released holding the rail, so every wake starts at full correction of
        one sign.
      - serious
-     - See doc/design_notes.rst, section on the offset loop.
-     - wake at both offset signs.
+     - The integrating capacitor sits between the integrator node and vref
+       and is shorted in power-down, so the correction is zero at every wake
+       wherever vref is while the bias settles.
+     - wake, which runs both offset signs at every corner.
    * - R4
      - Once data limits x3 the loop slows about six times, so a fast mode
        tuned at 3 MHz to 8 MHz misses the 250 ns settling budget.
      - serious
-     - See doc/design_notes.rst, section on the offset loop.
-     - wake at every corner, dcoc_loop.
+     - A separate fast OTA, always running and steered onto the integrator by
+       fast, gives a fast-mode crossover of 8.7 MHz to 14.5 MHz over the
+       corners, with every other loop pole at least five times higher.
+     - wake at every corner, dcoc_loop fast_ugf_mhz and fast_pm_deg.

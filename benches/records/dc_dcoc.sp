@@ -34,6 +34,12 @@ xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
 .control
 set num_threads=1
 op
+
+* With mismatch the loop nulls the chain's offset, so what x3 keeps is the
+* OTA's own offset and the divider's, referred to x3
+let x3_offset_mv = (v(xdut.a3p) - v(xdut.a3n))*1e3
+print x3_offset_mv
+
 echo "device id_ua margin_v"
 foreach dev xbr xbfd xbnd xnt xn1 xn2 xn1c xn2c xft1 xft2 xf1 xf2 xf1c xf2c xcp xcn xct
   let id_ua = abs(@m.xdut.xdcoc.{$dev}.msky130_fd_pr__nfet_01v8[id])*1e6
