@@ -8,6 +8,8 @@
 
 import argparse
 import csv
+import os
+import re
 import sys
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -48,10 +50,47 @@ def table(rows):
     return order, values, units, netlists, samples
 
 
+def printed(runs, bench, corner, name):
+    """Last value printed as 'name = number' in a run's logs, or None."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$")
+    found = None
+    for log in ("run.log", "post.log"):
+        path = os.path.join(runs, bench, corner, log)
+        if not os.path.isfile(path):
+            continue
+        with open(path, errors="replace") as handle:
+            for line in handle:
+                match = pattern.match(line)
+                if match:
+                    found = float(match[1])
+    return found
+
+
+def record_table(runs, figures):
+    width = max(len(figure) for figure in figures) + 2
+    rule = "=" * width + "  " + "  ".join(["=" * 9] * len(CORNERS))
+    print()
+    print("Figures printed for the record only, from the same run:")
+    print()
+    print(rule)
+    print((f"{'Figure':<{width}}  " + "  ".join(f"{corner:<9}" for corner in CORNERS)).rstrip())
+    print(rule)
+    for figure in figures:
+        bench, _, name = figure.partition(".")
+        cells = []
+        for corner in CORNERS:
+            value = printed(runs, bench, corner, name)
+            cells.append(f"{value:<9.4g}" if value is not None else f"{'.':<9}")
+        print((f"{figure:<{width}}  " + "  ".join(cells)).rstrip())
+    print(rule)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="corner table of a sign-off run")
     parser.add_argument("values")
     parser.add_argument("--run", required=True, help="the run that made the values")
+    parser.add_argument("--figure", action="append", default=[],
+                        help="BENCH.NAME printed by a bench, tabled from the run logs beside values.csv")
     args = parser.parse_args(argv)
 
     order, values, units, netlists, samples = table(load(args.values))
@@ -63,7 +102,7 @@ def main(argv=None):
     print("A dot marks a corner at which the row is not judged. Mismatch rows follow the table.")
     print()
     print(rule)
-    print(f"{'Row':<{width}}  " + "  ".join(f"{corner:<9}" for corner in CORNERS) + "  Unit")
+    print((f"{'Row':<{width}}  " + "  ".join(f"{corner:<9}" for corner in CORNERS) + "  Unit").rstrip())
     print(rule)
     for name in order:
         if not any((name, corner) in values for corner in CORNERS):
@@ -72,11 +111,13 @@ def main(argv=None):
         for corner in CORNERS:
             value = values.get((name, corner))
             cells.append(f"{value:<9.4g}" if value is not None else f"{'.':<9}")
-        print(f"{name:<{width}}  " + "  ".join(cells) + f"  {units[name]}")
+        print((f"{name:<{width}}  " + "  ".join(cells) + f"  {units[name]}").rstrip())
     print(rule)
     for name, found in samples.items():
         print()
         print(f"{name}: {len(found)} mismatch samples at tt, from {min(found):.4g} to {max(found):.4g} {units[name]}.")
+    if args.figure:
+        record_table(os.path.dirname(os.path.abspath(args.values)), args.figure)
 
 
 if __name__ == "__main__":

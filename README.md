@@ -31,7 +31,37 @@ until then.
 
 ## Results
 
-RESULTS_TABLE
+The macro meets every row of the specification that its transistor netlists
+can show today, at all five corners of the locked limits and in the mismatch
+samples. The table below gives the worst figure over the corners from the
+signoff run of signoff/perlim.toml at commit 860f03e. Every figure comes from
+the schematic (no layout is drawn yet). The full corner table is in
+doc/corners.rst.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| Gain at 100 MHz | ≥ 40 dB | 44.9 dB | ff_hot | schematic |
+| −3 dB bandwidth | ≥ 625 MHz (stretch 800) | 1597 MHz | ss_hot | schematic |
+| Input noise, 1 MHz to 1 GHz | ≤ 200 µVrms | 102 µVrms | ss_hot | schematic |
+| Eye, PRBS7 at 5 mVpp | ≥ 400 mVpp | 544 mVpp | ss_cold | schematic |
+| DDJ, PRBS7 at 5 mVpp | ≤ 0.15 UI | 0.012 UI | ss_hot | schematic |
+| Eye, PRBS7 at 1.2 Vpp | ≥ 400 mVpp | 543 mVpp | ss_cold | schematic |
+| DDJ, PRBS7 at 1.2 Vpp | ≤ 0.15 UI | 0.010 UI | ss_cold | schematic |
+| Bit errors, PRBS7 at 5 mVpp | 0 | 0 | all | schematic |
+| Wake, 1010 at 20 mVpp | ≤ 500 ns | 289 ns | ss_cold | schematic, pd and fast driven by the bench |
+| DDJ with mismatch, 10 samples | ≤ 0.15 UI | 0.020 UI | tt | schematic |
+| Wake with mismatch, 5 samples | ≤ 500 ns | 300 ns | tt | schematic |
+| Gain-cell peaking | ≤ 1 dB | 0.52 dB | ss_cold | schematic |
+| Offset loop phase margin, normal | ≥ 60° | 68.8° | ff_cold | schematic |
+| Offset loop phase margin, fast | ≥ 45° | 68.8° | ff_cold | schematic |
+| Enabled power, tt | ≤ 65 mW | 54.8 mW | tt | schematic |
+| Power-down current, tt | ≤ 10 µA | 0.29 µA | tt | schematic, sequencer not included |
+| Sensitivity at BER 1e-12 | ≤ 4 mVpp | not built | | chain model |
+| Model bandwidth error | ≤ 10 % | not built | | chain model |
+| Sequencer bench, reset, slack, routing | 0, 0, ≥ 0, 0 | not built | | sequencer |
+
+The rows still open are listed in signoff/pending, which the sign-off prints
+with their reasons.
 
 ## Commands
 
@@ -40,11 +70,14 @@ under `PDK_ROOT`), from the repository root:
 
 | Purpose | Command |
 |---|---|
-| Main job: every bench at the typical corner, printing its figures | `make tt` |
-| Tests: pytest, then the whole sign-off of signoff/perlim.toml | `make test` |
+| Main job: every bench at the typical corner, printing its figures | `make setup tt` |
+| Tests: pytest, then the whole sign-off of signoff/perlim.toml | `make setup test` |
 
-`make test` needs `python3 -m pip install -r requirements.txt` first, which
-.ci/run does. The sign-off run takes about SIGNOFF_WALL on this machine.
+`make setup` installs the pinned Python packages of requirements.txt. CI runs
+.ci/run, which installs the system packages and then runs the test command.
+The whole sign-off took 16 minutes of wall time and 83 minutes of
+CPU time on 8 cores. `make records` repeats the recorded runs of
+doc/design_notes.rst.
 
 ## Tools
 
