@@ -65,6 +65,7 @@ records: $(RECORDS)/prbs7_lead.inc $(RECORDS)/prbs7_preamble.inc
 	signoff sim $(CONFIG) wake --corner tt --samples 0 --at offset_open=20m --out $(RECORDS)/wake_tt_20mv
 	signoff sim $(CONFIG) wake --corner tt --samples 0 --at offset_open=40m --out $(RECORDS)/wake_tt_40mv
 	signoff sim $(CONFIG) wake --corner ss_hot --samples 0 --at offset_open=40m --out $(RECORDS)/wake_ss_hot_40mv
+	signoff sim $(CONFIG) wake --corner ss_cold --samples 0 --at offset_open=40m --out $(RECORDS)/wake_ss_cold_40mv
 	signoff sim benches/records/records.toml dc_dcoc --corner tt --samples 30 --schematic --out $(RECORDS)/dc_dcoc_mismatch
 	@set -e; for corner in ss_cold ff_hot; do \
 	    signoff sim benches/records/records.toml dc_dcoc --corner $$corner --samples 0 --schematic --out $(RECORDS)/dc_dcoc_$$corner; \

@@ -38,7 +38,7 @@ xrb  bias_r   vss      vss sky130_fd_pr__res_high_po w=0.35 l=154.0             
 xbpd bias_p   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ short and wide, so xbr keeps 0.17 V at ss_cold
 xbpf bias_f   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbpn bias_n   bias_p   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbfd bias_f   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbfd bias_f   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbnd bias_n   bias_n   vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=15 ad=4.35 as=4.35 pd=38.7 ps=38.7     $ 15 segments of the normal tail
 
 * ------------------------------------------------------------------------------
@@ -65,11 +65,13 @@ xn4c integ    ngate    nmir_2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 a
 * The same OTA at 60 times the current, degenerated between split tails, so
 * that its crossover reaches 9 MHz and it slews the integrator at 1.5 V/us.
 * It runs in both modes, and fast only steers its output between integ and
-* vref. Switching its tails off instead left its mirror and cascode nodes to
-* discharge into integ for about 100 ns after fast fell, a kick of about
-* 1 mV at the input.
-xft1 fsrc_1   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16    $ 9 uA at tt
-xft2 fsrc_2   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* vref, because switching its tails off let its mirror and cascode nodes
+* discharge into integ for about 100 ns after fast fell. Its tails and their
+* diode are short for their current, because the 1.2 uA of the diode must
+* charge their gates at wake. At l=4 the fast OTA started 130 ns after pd
+* fell at ss_cold.
+xft1 fsrc_1   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ 8.6 uA at tt
+xft2 fsrc_2   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrf  fsrc_1   fsrc_2   vss sky130_fd_pr__res_high_po w=0.35 l=25.94                                      $ 25 kohm
 xf1  fcas_1   sense_p  fsrc_1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xf2  fcas_2   sense_n  fsrc_2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16

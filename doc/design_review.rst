@@ -67,9 +67,12 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        that data never reaches.
      - serious
      - With an integrating loop the two equilibria differ by under 0.1 mV, so
-       the benches keep the operating-point start.
-     - A recorded tt prbs_small run with a 0.5 us lead-in of data in fast
-       mode, compared with the operating-point start.
+       the benches keep the operating-point start. The recorded runs showed
+       that this holds after a 1010 preamble in fast mode (0.013 UI against
+       0.011 UI), but that data in fast mode leave up to 0.10 UI until the
+       normal loop settles, so fast mode must end during a preamble.
+     - The recorded tt runs of prbs_small after 0.5 us of data in fast mode
+       and after a 1010 preamble, compared with the operating-point start.
    * - 7
      - Without mismatch the wake row never exercised the loop at the slow
        corners.
