@@ -74,7 +74,7 @@ records: $(RECORDS)/prbs7_lead.inc $(RECORDS)/prbs7_preamble.inc
 	@set -e; for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	    signoff sim benches/records/records.toml range --corner $$corner --samples 0 --out $(RECORDS)/range_$$corner; \
 	    echo "== range at $$corner"; \
-	    grep -A8 '^pins_mv' $(RECORDS)/range_$$corner/spec/range/$$corner/run.log; \
+	    grep -E '^-?[0-9]+\.[0-9]+ -?[0-9.eE+-]+ -?[0-9.eE+-]+ *$$' $(RECORDS)/range_$$corner/spec/range/$$corner/run.log; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -62,8 +62,9 @@ xn4c integ    ngate    nmir_2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 a
 * Fast OTA
 * ------------------------------------------------------------------------------
 
-* The same OTA at 60 times the current, degenerated between split tails, so
-* that its crossover reaches 9 MHz and it slews the integrator at 1.5 V/us.
+* The same OTA at about 170 times the current, degenerated between split
+* tails, so that its crossover reaches 9 MHz and it slews the integrator at
+* about 1.7 V/us at tt.
 * It runs in both modes, and fast only steers its output between integ and
 * vref, because switching its tails off let its mirror and cascode nodes
 * discharge into integ for about 100 ns after fast fell. Its tails and their

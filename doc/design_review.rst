@@ -90,9 +90,11 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - The fast crossover spread from 4.3 MHz to 24.6 MHz, with the pre-filter
        pole only 2.4 times above it at ff_cold.
      - moderate
-     - Every other loop pole lies at least five times above the fast-mode
-       crossover of the same corner.
-     - dcoc_loop fast_pm_deg at every corner.
+     - The fast-mode crossover is held at 8.9 MHz to 14.7 MHz. The pre-filter
+       pole lies 5.1 times above it at ss_cold and more elsewhere (55 MHz to
+       93 MHz, measured at four corners on an earlier netlist with the same
+       pre-filter, ff_hot not measured).
+     - dcoc_loop fast_pm_deg at every corner (66.9 degrees or more).
    * - 10
      - At ss_cold the 100 uA diode alone charged about 10 pF of tail gates in
        90 ns, beyond the 50 ns allowed for the bias.
@@ -108,7 +110,8 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - A PMOS switch opens the vcm feed in power-down. The power and wake
        benches hold the source common mode at its enabled level while pd is
        high.
-     - power at tt (vcm_pd and ipd_ua).
+     - powerdown_current at tt, whose power bench holds the source common
+       mode.
    * - R2
      - The sequencer's 125 MHz clock alone can exceed 10 uA of power-down
        current, and a co-simulated sequencer draws no supply current.
@@ -131,6 +134,9 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        tuned at 3 MHz to 8 MHz misses the 250 ns settling budget.
      - serious
      - A separate fast OTA, always running and steered onto the integrator by
-       fast, gives a fast-mode crossover of 8.7 MHz to 14.5 MHz over the
-       corners, with every other loop pole at least five times higher.
-     - wake at every corner, dcoc_loop fast_ugf_mhz and fast_pm_deg.
+       fast, gives a fast-mode crossover of 8.9 MHz to 14.7 MHz over the
+       corners with 66.9 degrees of phase margin or more, and its bias starts
+       within about 60 ns of wake. With 20 mV at the pins the wake takes
+       293 ns at ss_cold.
+     - wake at every corner, the own row wake_large_offset (20 mV at the pins
+       at ss_cold and ss_hot), dcoc_loop fast_ugf_mhz and fast_pm_deg.

@@ -34,7 +34,7 @@ until then.
 The macro meets every row of the specification that its transistor netlists
 can show today, at all five corners of the locked limits and in the mismatch
 samples. The table below gives the worst figure over the corners from the
-signoff run of signoff/perlim.toml at commit 860f03e. Every figure comes from
+signoff run of signoff/perlim.toml at commit 5e1ef7a. Every figure comes from
 the schematic (no layout is drawn yet). The full corner table is in
 doc/corners.rst.
 
@@ -48,12 +48,13 @@ doc/corners.rst.
 | Eye, PRBS7 at 1.2 Vpp | ≥ 400 mVpp | 543 mVpp | ss_cold | schematic |
 | DDJ, PRBS7 at 1.2 Vpp | ≤ 0.15 UI | 0.010 UI | ss_cold | schematic |
 | Bit errors, PRBS7 at 5 mVpp | 0 | 0 | all | schematic |
-| Wake, 1010 at 20 mVpp | ≤ 500 ns | 289 ns | ss_cold | schematic, pd and fast driven by the bench |
+| Wake, 1010 at 20 mVpp | ≤ 500 ns | 196 ns | ss_cold | schematic, pd and fast driven by the bench |
 | DDJ with mismatch, 10 samples | ≤ 0.15 UI | 0.020 UI | tt | schematic |
-| Wake with mismatch, 5 samples | ≤ 500 ns | 300 ns | tt | schematic |
+| Wake with mismatch, 5 samples | ≤ 500 ns | 209 ns | tt | schematic |
+| Wake with 20 mV at the pins (own row) | ≤ 500 ns | 293 ns | ss_cold | schematic, `make records` |
 | Gain-cell peaking | ≤ 1 dB | 0.52 dB | ss_cold | schematic |
 | Offset loop phase margin, normal | ≥ 60° | 68.8° | ff_cold | schematic |
-| Offset loop phase margin, fast | ≥ 45° | 68.8° | ff_cold | schematic |
+| Offset loop phase margin, fast | ≥ 45° | 66.9° | ss_cold | schematic |
 | Enabled power, tt | ≤ 65 mW | 54.8 mW | tt | schematic |
 | Power-down current, tt | ≤ 10 µA | 0.29 µA | tt | schematic, sequencer not included |
 | Sensitivity at BER 1e-12 | ≤ 4 mVpp | not built | | chain model |
@@ -75,7 +76,7 @@ under `PDK_ROOT`), from the repository root:
 
 `make setup` installs the pinned Python packages of requirements.txt. CI runs
 .ci/run, which installs the system packages and then runs the test command.
-The whole sign-off took 16 minutes of wall time and 83 minutes of
+The whole sign-off took 18 minutes of wall time and 94 minutes of
 CPU time on 8 cores. `make records` repeats the recorded runs of
 doc/design_notes.rst.
 
