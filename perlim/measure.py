@@ -204,7 +204,7 @@ def measure_prbs(time, vd, start, ui, lead_bits, bits):
     preceding = pattern[(np.arange(bits) - 1) % PRBS7_PERIOD]
     transitions = int(np.count_nonzero(known != preceding))
 
-    # edges after the lead bits
+    # edges of the measured bits
     inside = (time >= span_start) & (time <= span_end)
     threshold = hysteresis_threshold(vd, inside)
     edges, _ = crossings(time, vd, threshold)
@@ -215,7 +215,7 @@ def measure_prbs(time, vd, start, ui, lead_bits, bits):
         scores = _align(time, vd, span_start + 0.5 * ui, ui, known)
         _, errors, _ = min(scores, key=lambda score: score[1])
         _, _, amplitude = max(scores, key=lambda score: abs(score[2]))
-        notes.append("vd never crosses zero after the lead bits, so there is no eye "
+        notes.append("vd never crosses zero in the measured bits, so there is no eye "
                      "and ddj_ui is not reported")
         return {"vout_mvpp": amplitude * 1e3, "bit_errors": errors}, notes
 

@@ -56,7 +56,7 @@ def main(argv=None):
     parser.add_argument("--lead-bits", type=int, default=LEAD_BITS,
                         help="PRBS7 bits ahead of the measured period")
     parser.add_argument("--preamble-bits", type=int, default=0,
-                        help="1010 bits ahead of the lead-in")
+                        help="1010 bits ahead of the PRBS7 lead-in")
     args = parser.parse_args(argv)
     if args.lead_bits < 0 or args.preamble_bits < 0:
         parser.error("bit counts must not be negative")
