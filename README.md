@@ -94,8 +94,8 @@ is listed in signoff/pending, which CI prints.
 | Folder | Contents |
 |---|---|
 | cells | One subcircuit a file, and perlim.spice, the macro's top level |
-| benches | ngspice decks, one bench a file, and the generated PRBS7 source |
-| perlim | measure.py, stimulus.py, gmid.py and the gm/ID tables |
+| benches | ngspice decks, one bench a file, the generated PRBS7 source, and records/ for `make records` |
+| perlim | measure.py, stimulus.py, gmid.py with the gm/ID tables, and report.py for doc/corners.rst |
 | signoff | perlim.toml, the locked limits, the pending list |
 | tests | pytest, tests/cases for own inputs, tests/faults for planted faults |
-| doc | Design review table and design notes |
+| doc | Design review table, design notes and the corner table |
