@@ -5,7 +5,7 @@
 
 .include ../cells/la_term.spice
 .include ../cells/la_bias.spice
-.include ../cells/la_gain.spice
+.include ../cells/la_core.spice
 .include ../cells/la_buf.spice
 .include ../cells/la_dcoc.spice
 
@@ -47,16 +47,10 @@ cln   outn  0    0.5p
 * break below.
 xterm inp inn vcm 0 la_term
 xbias iref pd fast vbg vbb vbd vref vcm pdi pdb fasti fastb vdd 0 la_bias
-x1    inp inn a1p a1n osp osn vbg vdd 0 la_gain
-x2    a1p a1n a2p a2n n2p n2n vbg vdd 0 la_gain
-x3    a2p a2n a3p a3n n3p n3n vbg vdd 0 la_gain
+xcore inp inn a3p a3n osp osn vbg vdd 0 la_core
 xbuf  a3p a3n outp outn vbb vdd 0 la_buf
 xdcoc a3p a3n corr_p corr_n vbd vref pdi pdb fasti fastb vdd 0 la_dcoc
 
-cw1p a1p 0 10f
-cw1n a1n 0 10f
-cw2p a2p 0 10f
-cw2n a2n 0 10f
 cw3p a3p 0 20f
 cw3n a3n 0 20f
 

@@ -41,13 +41,4 @@ xm7 tail_a        vbn vss vss sky130_fd_pr__nfet_01v8 w=175 l=0.25 nf=35 ad=50.7
 xm8 tail_b        vbn vss vss sky130_fd_pr__nfet_01v8 w=105 l=0.25 nf=21 ad=30.45 as=30.45 pd=222.18 ps=222.18   $ 21 units, 1.95 mA at tt
 xm9 tail_feedback vbn vss vss sky130_fd_pr__nfet_01v8 w=20  l=0.25 nf=4  ad=5.80  as=5.80  pd=42.32  ps=42.32    $ 4 units, 0.37 mA at tt
 
-* Estimated wire load, removed once drawn
-cwosp  osp           vss 10f
-cwosn  osn           vss 10f
-cwoutp outp          vss 15f
-cwoutn outn          vss 15f
-cwta   tail_a        vss 5f
-cwtb   tail_b        vss 5f
-cwtf   tail_feedback vss 3f
-
 .ends

@@ -252,8 +252,13 @@ def measure_prbs(time, vd, start, ui, lead_bits, bits):
 # Wake-up duty cycle
 # ------------------------------------------------------------------------------
 
-def measure_wake(time, vd, enable, period):
-    """Return (figures, notes) for a 1010 record after en. Times in seconds."""
+def measure_wake(time, vd, enable, period, settle=None, since=None):
+    """Return (figures, notes) for a 1010 record after en. Times in seconds.
+
+    settle, a fraction, adds settle_ns, the same as wake_ns for a duty window
+    of 0.5 +- settle. since, a time, adds the duty of the first period that
+    starts then and the lowest and highest duty from then on.
+    """
     notes = []
     span_end = enable + (STOP_PERIODS + 1) * period
     if time[0] > enable:
@@ -283,23 +288,35 @@ def measure_wake(time, vd, enable, period):
         raise MeasureError("a period after en has no falling edge")
     lengths = ends - starts
     duty = (falls - starts) / lengths
-    bad = ((duty < DUTY_LOW) | (duty > DUTY_HIGH)
-           | (np.abs(lengths - period) > PERIOD_TOLERANCE * period))
-
-    # wake time
-    if ends[-1] < record_end - STOP_PERIODS * period:
+    stretched = np.abs(lengths - period) > PERIOD_TOLERANCE * period
+    stopped = ends[-1] < record_end - STOP_PERIODS * period
+    if stopped:
         notes.append(f"vd stops toggling at {ends[-1] * 1e9:.3f} ns, so wake_ns is set to the record end")
-        wake = record_end - enable
-    elif bad.any():
-        wake = ends[np.flatnonzero(bad)[-1]] - enable
-    else:
-        wake = starts[0] - enable
+
+    def held_from(low, high):
+        bad = (duty < low) | (duty > high) | stretched
+        if stopped:
+            return record_end - enable
+        if bad.any():
+            return ends[np.flatnonzero(bad)[-1]] - enable
+        return starts[0] - enable
 
     figures = {
-        "wake_ns":       wake * 1e9,
+        "wake_ns":       held_from(DUTY_LOW, DUTY_HIGH) * 1e9,
         "duty_last_pct": duty[-1] * 100,
         "periods":       int(starts.size),
     }
+    if settle is not None:
+        figures["settle_ns"] = held_from(0.5 - settle, 0.5 + settle) * 1e9
+
+    # duty from a given time on
+    if since is not None:
+        later = starts >= since
+        if not later.any():
+            raise MeasureError(f"no full period starts after {since * 1e9:.3f} ns")
+        figures["duty_after_pct"] = duty[later][0] * 100
+        figures["duty_min_pct"] = duty[later].min() * 100
+        figures["duty_max_pct"] = duty[later].max() * 100
     return figures, notes
 
 
@@ -331,7 +348,11 @@ def build_parser():
         "prbs", help="eye amplitude, data-dependent jitter and bit errors of PRBS7",
         description="The record must run from the first measured bit to "
                     "start + (lead-bits + bits + 8) UI.")
-    prbs.add_argument("--file", required=True, help="wrdata record with columns time and vd")
+    prbs.add_argument("--file", required=True, action="append",
+                      help="wrdata record with columns time and vd; repeat with --label for several")
+    prbs.add_argument("--label", action="append", default=[],
+                      help="name of each record, giving ddj_LABEL_ui and the like; the plain "
+                           "figures are then the worst")
     prbs.add_argument("--ui-ps", type=_positive, default=800.0, help="unit interval in ps")
     prbs.add_argument("--start-ns", type=float, required=True, help="start of input bit 0 in ns")
     prbs.add_argument("--lead-bits", type=_count, default=16, help="bits before the measured ones")
@@ -346,6 +367,10 @@ def build_parser():
                       help="name of each record, giving wake_LABEL_ns; wake_ns is then the worst")
     wake.add_argument("--en-ns", type=float, required=True, help="time en is asserted in ns")
     wake.add_argument("--period-ns", type=_positive, default=1.6, help="pattern period in ns")
+    wake.add_argument("--settle-pct", type=_positive,
+                      help="also give settle_ns for a duty within 50 %% +- this")
+    wake.add_argument("--after-ns", type=float,
+                      help="also give the duty of the first period from this time, and its range")
     return parser
 
 
@@ -355,8 +380,21 @@ def _format(value):
     return f"{value:.6g}"
 
 
-def _wake_records(args, parser):
-    """Measure each wake record; with labels, wake_ns is the worst of them."""
+# Worst of several records: the largest jitter and wake time, the smallest eye,
+# and every bit error.
+WORST = {"ddj_ui": max, "wake_ns": max, "settle_ns": max, "vout_mvpp": min, "bit_errors": sum,
+         "duty_min_pct": min, "duty_max_pct": max}
+
+
+def _labelled(name, label):
+    stem, _, unit = name.rpartition("_")
+    if name == "bit_errors" or not stem:
+        return f"{name}_{label}"
+    return f"{stem}_{label}_{unit}"
+
+
+def _measure_records(args, parser, measure):
+    """Measure each record; with labels, the plain figures are the worst of them."""
     if len(args.file) > 1 and len(args.label) != len(args.file):
         parser.error("give one --label for each --file when there are several records")
     if len(args.file) == 1 and len(args.label) > 1:
@@ -369,12 +407,12 @@ def _wake_records(args, parser):
         path = resolve_path(name)
         try:
             time, vd = read_waveform(path)
-            figures, notes = measure_wake(time, vd, args.en_ns * 1e-9, args.period_ns * 1e-9)
+            figures, notes = measure(time, vd)
         except MeasureError as error:
-            print(f"measure wake: error: {path}: {error}", file=sys.stderr)
+            print(f"measure {args.command}: error: {path}: {error}", file=sys.stderr)
             return None
         for note in notes:
-            print(f"measure wake: {path}: {note}", file=sys.stderr)
+            print(f"measure {args.command}: {path}: {note}", file=sys.stderr)
         label = args.label[index] if args.label else None
         results.append((label, figures))
 
@@ -382,9 +420,16 @@ def _wake_records(args, parser):
         return results[0][1]
     combined = {}
     for label, figures in results:
-        combined[f"wake_{label}_ns"] = figures["wake_ns"]
-        combined[f"periods_{label}"] = figures["periods"]
-    combined["wake_ns"] = max(figures["wake_ns"] for _, figures in results)
+        for name, value in figures.items():
+            combined[_labelled(name, label)] = value
+    for name, worst in WORST.items():
+        values = [figures.get(name) for _, figures in results]
+        # a figure missing from one record is missing from the worst too
+        if values[0] is not None and None not in values:
+            combined[name] = worst(values)
+        elif any(value is not None for value in values):
+            print(f"measure {args.command}: {name} is missing from a record, so it is "
+                  f"not reported for the worst", file=sys.stderr)
     return combined
 
 
@@ -393,22 +438,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.command == "wake":
-        figures = _wake_records(args, parser)
-        if figures is None:
-            return 2
+        settle = None if args.settle_pct is None else args.settle_pct / 100
+        since = None if args.after_ns is None else args.after_ns * 1e-9
+
+        def measure(time, vd):
+            return measure_wake(time, vd, args.en_ns * 1e-9, args.period_ns * 1e-9, settle, since)
     else:
-        path = resolve_path(args.file)
-        try:
-            time, vd = read_waveform(path)
+        def measure(time, vd):
             if args.bits == 0:
                 raise MeasureError("no bits to measure (--bits 0)")
-            figures, notes = measure_prbs(time, vd, args.start_ns * 1e-9, args.ui_ps * 1e-12,
-                                          args.lead_bits, args.bits)
-        except MeasureError as error:
-            print(f"measure prbs: error: {path}: {error}", file=sys.stderr)
-            return 2
-        for note in notes:
-            print(f"measure prbs: {path}: {note}", file=sys.stderr)
+            return measure_prbs(time, vd, args.start_ns * 1e-9, args.ui_ps * 1e-12,
+                                args.lead_bits, args.bits)
+
+    figures = _measure_records(args, parser, measure)
+    if figures is None:
+        return 2
 
     for name, value in figures.items():
         print(f"{name} = {_format(value)}")

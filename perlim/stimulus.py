@@ -4,7 +4,8 @@
 """Write benches/prbs7.inc:  python3 -m perlim.stimulus [--out benches/prbs7.inc]
 
 Record runs take a longer lead-in of PRBS7 (--lead-bits) or a 1010 preamble
-ahead of the usual 16 lead-in bits (--preamble-bits).
+ahead of the usual 16 lead-in bits (--preamble-bits). The burst bench takes a
+preamble at four times the data amplitude (--preamble-level 4).
 """
 
 import argparse
@@ -29,15 +30,17 @@ def levels(lead_bits=LEAD_BITS, preamble_bits=0):
     return bits
 
 
-def points(bits=None):
+def points(bits=None, preamble_bits=0, preamble_level=1.0):
     """Unit-amplitude data (+1 for a one) starting from zero differential.
 
     Bit k holds from START + k UI to START + (k + 1) UI, and each edge is a
-    linear ramp centred on the bit boundary.
+    linear ramp centred on the bit boundary. The first preamble_bits bits
+    take preamble_level in place of 1.
     """
     start = START_NS * 1e3
     half = EDGE_PS / 2
-    values = [1.0 if bit else -1.0 for bit in (levels() if bits is None else bits)]
+    values = [(1.0 if bit else -1.0) * (preamble_level if index < preamble_bits else 1.0)
+              for index, bit in enumerate(levels() if bits is None else bits)]
     result = [(0.0, 0.0), (start - half, 0.0)]
     previous = 0.0
     for index, value in enumerate(values):
@@ -57,12 +60,19 @@ def main(argv=None):
                         help="PRBS7 bits ahead of the measured period")
     parser.add_argument("--preamble-bits", type=int, default=0,
                         help="1010 bits ahead of the PRBS7 lead-in")
+    parser.add_argument("--preamble-level", type=float, default=1.0,
+                        help="preamble amplitude relative to the PRBS7 data")
     args = parser.parse_args(argv)
     if args.lead_bits < 0 or args.preamble_bits < 0:
         parser.error("bit counts must not be negative")
+    if not args.preamble_level > 0:
+        parser.error("the preamble level must be positive")
 
     if args.preamble_bits:
         shape = f"a {args.preamble_bits}-bit 1010 preamble, {args.lead_bits} lead-in bits"
+        if args.preamble_level != 1.0:
+            shape = (f"a {args.preamble_bits}-bit 1010 preamble at {args.preamble_level:g} times "
+                     f"the data amplitude, {args.lead_bits} lead-in bits")
     else:
         shape = f"{args.lead_bits} lead-in bits"
     lines = [
@@ -74,7 +84,8 @@ def main(argv=None):
         "",
         "vdata data 0 pwl(",
     ]
-    for time_ps, value in points(levels(args.lead_bits, args.preamble_bits)):
+    bits = levels(args.lead_bits, args.preamble_bits)
+    for time_ps, value in points(bits, args.preamble_bits, args.preamble_level):
         lines.append(f"+ {time_ps:9.1f}p {value:4.1f}")
     lines.append("+ )")
     with open(args.out, "w") as handle:

@@ -155,6 +155,47 @@ def test_prbs_few_edges(capsys):
     assert "edges found" in stderr
 
 
+def run_prbs_pair(capsys, first, second):
+    arguments = PRBS + ["--file", os.path.join(CASES, first), "--label", "pos",
+                        "--file", os.path.join(CASES, second), "--label", "neg"]
+    status = measure.main(arguments)
+    stdout, stderr = capsys.readouterr()
+    return status, parse(stdout), stderr
+
+
+# one record has 0.075 UI at full amplitude, the other no jitter at half
+@pytest.mark.parametrize("first, second, jitter, eye", [
+    ("prbs_ddj_fall.dat", "prbs_half.dat", ("pos", "neg"), ("neg", "pos")),
+    ("prbs_half.dat", "prbs_ddj_fall.dat", ("neg", "pos"), ("pos", "neg")),
+])
+def test_prbs_worst_of_two(capsys, first, second, jitter, eye):
+    status, figures, stderr = run_prbs_pair(capsys, first, second)
+    assert status == 0, stderr
+    assert figures[f"ddj_{jitter[0]}_ui"] == pytest.approx(0.075, abs=0.01)
+    assert abs(figures[f"ddj_{jitter[1]}_ui"]) < 0.002
+    assert figures[f"vout_{eye[0]}_mvpp"] == pytest.approx(250, rel=0.01)
+    assert figures[f"vout_{eye[1]}_mvpp"] == pytest.approx(500, rel=0.01)
+    assert figures["ddj_ui"] == pytest.approx(0.075, abs=0.01)
+    assert figures["vout_mvpp"] == pytest.approx(250, rel=0.01)
+    assert figures["bit_errors"] == 0
+
+
+def test_prbs_worst_with_stuck_record(capsys):
+    status, figures, stderr = run_prbs_pair(capsys, "prbs_ddj_fall.dat", "prbs_stuck.dat")
+    assert status == 0
+    assert "ddj_ui" not in figures
+    assert figures["ddj_pos_ui"] == pytest.approx(0.075, abs=0.01)
+    assert figures["bit_errors"] >= 60
+    assert "ddj_ui is missing from a record" in stderr
+
+
+def test_prbs_worst_with_bad_record(capsys):
+    status, figures, stderr = run_prbs_pair(capsys, "prbs_clean_d0.dat", "garbled.dat")
+    assert status == 2
+    assert figures == {}
+    assert "garbled.dat" in stderr
+
+
 # ------------------------------------------------------------------------------
 # Wake
 # ------------------------------------------------------------------------------
@@ -307,3 +348,48 @@ def test_module_signoff_dir(tmp_path):
     result = run_module(WAKE + ["--file", "wake_late60.dat"], cwd=CASES, env={"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 2
     assert "not found" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Settling and the duty after fast falls
+# ------------------------------------------------------------------------------
+
+# 60 % to 28 ns, 50.5 % to 60 ns, then 52 % or 48 % to 92 ns
+SETTLE = WAKE + ["--settle-pct", "1", "--after-ns", "40"]
+
+
+@pytest.mark.parametrize("name, low, high", [
+    ("wake_rises.dat", 50.5, 52.0),
+    ("wake_falls.dat", 48.0, 50.5),
+])
+def test_wake_settle_and_drift(capsys, name, low, high):
+    status, figures, stderr = run(capsys, SETTLE, name)
+    assert status == 0, stderr
+    assert figures["wake_ns"] == pytest.approx(18.0, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(82.0, abs=0.01)
+    assert figures["duty_after_pct"] == pytest.approx(50.5, abs=0.05)
+    assert figures["duty_min_pct"] == pytest.approx(low, abs=0.05)
+    assert figures["duty_max_pct"] == pytest.approx(high, abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [
+    ("wake_early60.dat", "wake_falls.dat"),
+    ("wake_falls.dat", "wake_early60.dat"),
+])
+def test_wake_settle_worst_of_two(capsys, first, second):
+    arguments = SETTLE + ["--file", os.path.join(CASES, first), "--label", "pos",
+                          "--file", os.path.join(CASES, second), "--label", "neg"]
+    status = measure.main(arguments)
+    stdout, stderr = capsys.readouterr()
+    figures = parse(stdout)
+    assert status == 0, stderr
+    assert figures["settle_ns"] == pytest.approx(82.0, abs=0.01)
+    assert figures["duty_min_pct"] == pytest.approx(48.0, abs=0.05)
+    assert figures["duty_max_pct"] == pytest.approx(50.5, abs=0.05)
+
+
+def test_wake_after_record_end(capsys):
+    status, figures, stderr = run(capsys, WAKE + ["--after-ns", "500"], "wake_rises.dat")
+    assert status == 2
+    assert figures == {}
+    assert "no full period" in stderr

@@ -174,6 +174,7 @@ def wake_cases():
     late = lambda duty: [(PERIOD, 0.5)] * 30 + [(PERIOD, duty)] * 5 + [(PERIOD, 0.5)] * 15
     within = [(PERIOD + (100 if index % 2 else -100), 0.46 if index % 3 else 0.54) for index in range(40)]
     stretched = [(2000, 0.5)] * 8 + [(PERIOD, 0.5)] * 32
+    handover = lambda duty: [(PERIOD, 0.60)] * 10 + [(PERIOD, 0.505)] * 20 + [(PERIOD, duty)] * 20
 
     return {
         "wake_relax.dat":     wake_record(relax, 110000),
@@ -183,6 +184,8 @@ def wake_cases():
         "wake_late40.dat":    wake_record(late(0.40), 94000),
         "wake_late60.dat":    wake_record(late(0.60), 94000),
         "wake_stretched.dat": wake_record(stretched, 82000),
+        "wake_rises.dat":     wake_record(handover(0.52), 94000),
+        "wake_falls.dat":     wake_record(handover(0.48), 94000),
         "wake_stops.dat":     wake_record(settled[:20], 80000),
         "wake_dead.dat":      wake_record([], 60000, stuck=True),
         "wake_cut.dat":       wake_record(settled[:1], 15000),
