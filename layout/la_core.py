@@ -1,0 +1,516 @@
+# ==============================================================================
+# la_core.py    Layout of the gain-cell chain la_core
+# ==============================================================================
+
+import pathlib
+
+import gdstk
+
+OUTPUT = pathlib.Path("build/layout/la_core.gds")
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+# GDS numbers from the kit's sky130A.map
+LAYERS = {
+    "diff": (65, 20), "tap":  (65, 44), "poly": (66, 20), "poly_resistor": (66, 13),
+    "licon": (66, 44), "li":  (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc":  (95, 20), "rpm":  (86, 20),
+}
+TEXTS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# Widths, spaces and enclosures from Magic's sky130A.tech, in um
+GRID          = 0.005
+GATE          = 0.25     # drawn L of every transistor
+COLUMN        = 0.35     # source or drain between two gates
+PITCH         = GATE + COLUMN
+ENDCAP        = 0.13
+BAR           = (0.27, 0.62)    # gate bar, from the diffusion edge outwards
+CUT           = 0.17     # licon and mcon
+LICON_PITCH   = 0.34
+MCON_PITCH    = 0.36
+DIFF_ENCLOSE  = 0.12
+STRIP         = 0.26     # met1 over a source or drain column
+SOURCE_STRIP  = 0.50     # met1 over a tail source, down into the rail
+VIA1          = 0.15
+VIA2          = 0.20
+VIA_LANDING   = 0.16     # met1 past a via1 centre along a strip
+TAP_WIDTH     = 0.41
+TAP_SPACE     = 0.50     # from an island's n diffusion
+IMPLANT       = 0.125
+
+# Resistor heads as Magic's res_high_po generator draws them
+RESISTOR_WIDTH = 5.73
+RESISTOR_SPACE = 0.48
+HEAD           = 2.08
+GROUP_WIDTH    = 4 * RESISTOR_WIDTH + 3 * RESISTOR_SPACE
+
+# Sheet and via resistances, typical, from the extract section of sky130A.tech
+SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}   # ohm/sq
+VIA_OHMS = {"via1": 4.5, "via2": 3.41, "via3": 3.41}                    # ohm each
+
+# Tail currents of one cell at tt
+TAIL_CURRENT = {"tail_a": 3.3e-3, "tail_b": 2.0e-3, "tail_feedback": 0.37e-3}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+# Heights in the cell, from the top of the vss rail. The two rows of a
+# differential pair sit 0.6 um apart to hold down the coupling between them.
+ROW_WIDTH     = 0.50
+ROW_PITCH     = 1.10
+TAIL_BOTTOM   = 0.50
+TAIL_TOP      = 5.50
+VBN_ROW       = (6.30, 6.80)
+TAIL_BUS      = (7.10, 8.10)
+GATE_FAR      = 9.35     # row centres under stage A, the far one kept off the tail bus
+GATE_NEAR     = GATE_FAR + ROW_PITCH
+PAIR_BOTTOM   = GATE_NEAR + 1.05    # stage A
+PAIR_TOP      = PAIR_BOTTOM + 7.0
+DRAIN_NEAR    = PAIR_TOP + 0.75
+DRAIN_FAR     = DRAIN_NEAR + ROW_PITCH
+RESISTOR_BASE = DRAIN_FAR + 1.05
+CELL_HEIGHT   = RESISTOR_BASE + 9.50
+VSS_RAIL      = 7.00     # taller than vdd's, since its drop moves the tail currents
+VDD_RAIL      = 5.00
+
+# Columns, on the 0.6 um grid of the fingers so that strips from above and
+# below meet in the tail buses either merged or a full space apart
+CELL_WIDTH    = 60.0
+CELL_PITCH    = 63.0
+STAGE_A_X     = 0.6
+FEEDBACK_X    = 27.6
+STAGE_B_X     = 38.4
+TAIL_A_X      = 2.4
+TAIL_F_X      = 28.8
+TAIL_B_X      = 42.0
+GAP_VERTICALS = {"osp": 34.6, "osn": 35.4, "outp": 36.2, "outn": 37.0}
+LINK_VERTICALS = (0.9, 2.1)   # p and n, from the right edge of a cell
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size, pitch):
+    """Centred array of square cuts inside the box."""
+    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+    bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = left + i * pitch, bottom + j * pitch
+            box(cell, layer, x, y, x + size, y + size)
+    return columns * rows
+
+
+def via1(cell, x, y):
+    box(cell, "via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
+
+
+def via2(cell, x, y):
+    box(cell, "via2", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
+    box(cell, "met2", x - 0.185, y - 0.145, x + 0.185, y + 0.145)
+    box(cell, "met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def row(cell, layer, centre, x0, x1, width=ROW_WIDTH):
+    box(cell, layer, x0, centre - width / 2, x1, centre + width / 2)
+
+
+# ------------------------------------------------------------------------------
+# Contacts
+# ------------------------------------------------------------------------------
+
+def column_contacts(cell, centre, bottom, top):
+    """Licons, li and mcons up a source or drain column; returns their span."""
+    licon_count = int((top - bottom - 2 * DIFF_ENCLOSE - CUT) / LICON_PITCH + 1e-6) + 1
+    first = snap((bottom + top - (licon_count - 1) * LICON_PITCH - CUT) / 2)
+    for j in range(licon_count):
+        y = first + j * LICON_PITCH
+        box(cell, "licon", centre - CUT / 2, y, centre + CUT / 2, y + CUT)
+    li_bottom, li_top = first - 0.08, first + (licon_count - 1) * LICON_PITCH + CUT + 0.08
+    box(cell, "li", centre - CUT / 2, li_bottom, centre + CUT / 2, li_top)
+    cuts(cell, "mcon", centre - CUT / 2, li_bottom + 0.06, centre + CUT / 2, li_top - 0.06, CUT, MCON_PITCH)
+    return li_bottom, li_top
+
+
+def gate_contact(cell, x, y):
+    """Licon on a gate bar, up to a met1 pad."""
+    box(cell, "licon", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    box(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box(cell, "li", x - 0.165, y - 0.125, x + 0.165, y + 0.125)
+    box(cell, "mcon", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
+    box(cell, "met1", x - STRIP / 2, y - 0.145, x + STRIP / 2, y + 0.145)
+
+
+def strip(cell, x, y0, y1, width=STRIP):
+    box(cell, "met1", x - width / 2, y0, x + width / 2, y1)
+
+
+# ------------------------------------------------------------------------------
+# Transistor islands
+# ------------------------------------------------------------------------------
+
+class Island:
+    """A row of fingers with a dummy at each end: column k, gate k right of it."""
+
+    def __init__(self, cell, x0, bottom, top, gates):
+        self.cell, self.x0, self.bottom, self.top, self.gates = cell, x0, bottom, top, gates
+        self.x1 = x0 + gates * PITCH + COLUMN
+        box(cell, "diff", x0, bottom, self.x1, top)
+        box(cell, "nsdm", x0 - IMPLANT, bottom - IMPLANT, self.x1 + IMPLANT, top + IMPLANT)
+        self.contacts = [column_contacts(cell, self.column(k), bottom, top) for k in range(gates + 1)]
+
+    def column(self, k):
+        return self.x0 + k * PITCH + COLUMN / 2
+
+    def gate_span(self, k):
+        return self.x0 + k * PITCH + COLUMN, self.x0 + (k + 1) * PITCH
+
+    def gate(self, k, below, above):
+        """Poly of gate k, reaching a bar on the side or sides given."""
+        low = self.bottom - (BAR[1] if below else ENDCAP)
+        high = self.top + (BAR[1] if above else ENDCAP)
+        x0, x1 = self.gate_span(k)
+        box(self.cell, "poly", x0, low, x1, high)
+
+    def bar(self, x0, x1, side):
+        y0, y1 = (self.bottom - BAR[1], self.bottom - BAR[0]) if side < 0 else (self.top + BAR[0], self.top + BAR[1])
+        box(self.cell, "poly", x0, y0, x1, y1)
+        return (y0 + y1) / 2
+
+    def pad(self, k, side):
+        """Gate contact over column k, beyond the diffusion on the side given."""
+        y = self.bar(self.column(k) - 0.135, self.column(k) + 0.135, side)
+        gate_contact(self.cell, self.column(k), y)
+        return y
+
+    def strip(self, k, end, width=STRIP):
+        """met1 from column k's contacts to height end."""
+        low, high = self.contacts[k]
+        strip(self.cell, self.column(k), min(low, end), max(high, end), width)
+
+    def dummy(self, k, side):
+        """Dummy gate k, tied through a pad over outer column to the inner column."""
+        outer = 0 if k == 0 else self.gates
+        self.gate(k, side < 0, side > 0)
+        x0, x1 = self.gate_span(k)
+        self.bar(min(x0, self.column(outer) - 0.135), max(x1, self.column(outer) + 0.135), side)
+        return self.pad(outer, side)
+
+
+def pair(cell, x0, finger, units, drain_rows, gate_rows):
+    """Two devices in ABBA order of two-finger units, pads and sources below."""
+    order = "ABBA" * (units // 2)
+    island = Island(cell, x0, PAIR_TOP - finger, PAIR_TOP, 2 * len(order) + 2)
+    bus_vias = (sum(TAIL_BUS) / 2 - 0.16, sum(TAIL_BUS) / 2 + 0.16)
+
+    # Units. Every strip crosses both rows of its kind, so that the two
+    # devices see the same strip lengths and crossings.
+    lowest_gate, highest_drain = min(gate_rows.values()), max(drain_rows.values())
+    for u, kind in enumerate(order):
+        drain = 2 + 2 * u
+        island.gate(drain - 1, True, False)
+        island.gate(drain, True, False)
+        left, right = island.gate_span(drain - 1)[0], island.gate_span(drain)[1]
+        pad = island.bar(left, right, -1)
+        gate_contact(cell, island.column(drain), pad)
+        strip(cell, island.column(drain), lowest_gate - VIA_LANDING, pad)
+        via1(cell, island.column(drain), gate_rows[kind])
+        island.strip(drain, highest_drain + VIA_LANDING)
+        via1(cell, island.column(drain), drain_rows[kind])
+
+    # Sources
+    for k in range(1, island.gates, 2):
+        island.strip(k, bus_vias[0] - VIA_LANDING)
+        for y in bus_vias:
+            via1(cell, island.column(k), y)
+
+    # Dummies, tied to the sources
+    for k, outer, inner in ((0, 0, 1), (island.gates - 1, island.gates, island.gates - 1)):
+        pad = island.dummy(k, -1)
+        island.strip(outer, pad)
+        left, right = sorted((island.column(outer), island.column(inner)))
+        box(cell, "met1", left - STRIP / 2, bus_vias[0] - VIA_LANDING, right + STRIP / 2, pad + 0.145)
+        for y in bus_vias:
+            via1(cell, island.column(outer), y)
+    return island
+
+
+def tail(cell, x0, fingers):
+    """Unit fingers of one tail, sources down into the rail, drains up."""
+    island = Island(cell, x0, TAIL_BOTTOM, TAIL_TOP, fingers + 2)
+    bus_vias = (sum(TAIL_BUS) / 2 - 0.16, sum(TAIL_BUS) / 2 + 0.16)
+    vbn = sum(VBN_ROW) / 2
+
+    # Gates on one bar above, pads over the inner sources
+    for k in range(1, fingers + 1):
+        island.gate(k, False, True)
+    bar = island.bar(island.gate_span(1)[0], island.gate_span(fingers)[1], +1)
+    for k in range(3, fingers + 1, 2):
+        gate_contact(cell, island.column(k), bar)
+        strip(cell, island.column(k), bar, vbn + VIA_LANDING)
+        via1(cell, island.column(k), vbn)
+
+    # Sources straight into the rail, the row's own vss strap; drains up to the bus
+    sources = []
+    for k in range(1, fingers + 2):
+        if k % 2:
+            island.strip(k, -0.2, width=SOURCE_STRIP)
+            sources.append((island.column(k), (k > 1) + (k <= fingers)))
+        else:
+            island.strip(k, bus_vias[1] + VIA_LANDING)
+            for y in bus_vias:
+                via1(cell, island.column(k), y)
+
+    # Dummies, on vss at a source end and on the tail at a drain end. A vss
+    # dummy's tie is solid up to the contacts, since a notch next to the rail
+    # breaks the wide-metal space of 0.28 um.
+    island.dummy(0, -1)
+    box(cell, "met1", island.column(0) - STRIP / 2, -0.2, island.column(1) + SOURCE_STRIP / 2, island.contacts[0][1])
+    if fingers % 2:
+        island.dummy(fingers + 1, +1)
+        island.strip(fingers + 2, bus_vias[1] + VIA_LANDING)
+        for y in bus_vias:
+            via1(cell, island.column(fingers + 2), y)
+    else:
+        island.dummy(fingers + 1, -1)
+        box(cell, "met1", island.column(fingers + 1) - SOURCE_STRIP / 2, -0.2, island.column(fingers + 2) + STRIP / 2,
+            island.contacts[0][1])
+
+    # Substrate taps at both ends
+    for left in (x0 - TAP_SPACE - TAP_WIDTH, island.x1 + TAP_SPACE):
+        box(cell, "tap", left, TAIL_BOTTOM, left + TAP_WIDTH, TAIL_TOP)
+        box(cell, "psdm", left - IMPLANT, TAIL_BOTTOM - IMPLANT, left + TAP_WIDTH + IMPLANT, TAIL_TOP + IMPLANT)
+        _, top = column_contacts(cell, left + TAP_WIDTH / 2, TAIL_BOTTOM, TAIL_TOP)
+        strip(cell, left + TAP_WIDTH / 2, -0.2, top)
+
+    island.sources = sources
+    return island
+
+
+# ------------------------------------------------------------------------------
+# Poly resistors
+# ------------------------------------------------------------------------------
+
+def resistor(cell, x0, y0, length):
+    """One res_high_po strip 5.73 wide with Magic's heads; returns its head met1 spans."""
+    x1, top = x0 + RESISTOR_WIDTH, y0 + length + 2 * HEAD
+    box(cell, "poly", x0, y0, x1, top)
+    box(cell, "npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, top + 0.095)
+    box(cell, "poly_resistor", x0, y0 + HEAD, x1, y0 + HEAD + length)
+    heads = []
+    for base in (y0, y0 + HEAD + length):
+        slot = base + (0.08 if base == y0 else 0.0)
+        for i in range(8):
+            box(cell, "licon", x0 + 0.285 + i * 0.71, slot, x0 + 0.475 + i * 0.71, slot + 2.0)
+        li_bottom = y0 if base == y0 else base - 0.08
+        box(cell, "li", x0, li_bottom, x1, li_bottom + 2.16)
+        cuts(cell, "mcon", x0, li_bottom + 0.08, x1, li_bottom + 2.08, CUT, MCON_PITCH)
+        heads.append((li_bottom + 0.06, li_bottom + 2.105))
+        box(cell, "met1", x0 + 0.02, heads[-1][0], x1 - 0.02, heads[-1][1])
+    return heads
+
+
+def load_group(cell, x0, length, nets, rows):
+    """Two loads side by side between dummy strips; dummies shorted to vdd."""
+    for i in range(4):
+        left = x0 + i * (RESISTOR_WIDTH + RESISTOR_SPACE)
+        bottom, top = resistor(cell, left, RESISTOR_BASE, length)
+        box(cell, "met1", left + 0.02, top[0], left + RESISTOR_WIDTH - 0.02, CELL_HEIGHT + 0.5)
+        if i in (0, 3):
+            box(cell, "met1", left + 0.02, bottom[0], left + RESISTOR_WIDTH - 0.02, top[1])
+            continue
+
+        # Load head down to its drain row on met3, both loads across both rows
+        centre, row_y = left + RESISTOR_WIDTH / 2, rows[nets[i - 1]]
+        box(cell, "met2", left + 0.02, bottom[0], left + RESISTOR_WIDTH - 0.02, bottom[1])
+        cuts(cell, "via1", left + 0.1, bottom[0] + 0.1, left + RESISTOR_WIDTH - 0.1, bottom[1] - 0.1, VIA1, 0.4)
+        cuts(cell, "via2", centre - 0.5, bottom[0] + 0.1, centre + 0.5, bottom[1] - 0.1, VIA2, 0.45)
+        box(cell, "met3", centre - 0.5, min(rows[net] for net in nets) - 0.2, centre + 0.5, bottom[1])
+        for x in (centre - 0.25, centre + 0.25):
+            via2(cell, x, row_y)
+    right = x0 + GROUP_WIDTH
+    top = RESISTOR_BASE + length + 2 * HEAD
+    box(cell, "psdm", x0 - 0.11, RESISTOR_BASE - 0.11, right + 0.11, top + 0.11)
+    box(cell, "rpm", x0 - 0.2, RESISTOR_BASE - 0.2, right + 0.2, top + 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Gain cell
+# ------------------------------------------------------------------------------
+
+def gain_cell():
+    cell = gdstk.Cell("la_gain")
+    gate_shift_b = PAIR_TOP - 6.0 - PAIR_BOTTOM
+    gate_shift_feedback = PAIR_TOP - 4.0 - PAIR_BOTTOM
+
+    # Stage A: xm1 (A) drives osn from inp, xm2 (B) osp from inn
+    stage_a = pair(cell, STAGE_A_X, 7.0, 10, {"A": DRAIN_FAR, "B": DRAIN_NEAR}, {"A": GATE_FAR, "B": GATE_NEAR})
+
+    # Feedback pair: xm5 (A) drives osp from outp, xm6 (B) osn from outn
+    feedback = pair(cell, FEEDBACK_X, 4.0, 2, {"A": DRAIN_NEAR, "B": DRAIN_FAR},
+                    {"A": GATE_FAR + gate_shift_feedback, "B": GATE_NEAR + gate_shift_feedback})
+
+    # Stage B: xm3 (A) drives outn from osp, xm4 (B) outp from osn
+    stage_b = pair(cell, STAGE_B_X, 6.0, 8, {"A": DRAIN_FAR, "B": DRAIN_NEAR},
+                   {"A": GATE_FAR + gate_shift_b, "B": GATE_NEAR + gate_shift_b})
+
+    # Tails
+    tails = {"tail_a": tail(cell, TAIL_A_X, 35), "tail_feedback": tail(cell, TAIL_F_X, 4), "tail_b": tail(cell, TAIL_B_X, 21)}
+    for name, above in (("tail_a", stage_a), ("tail_feedback", feedback), ("tail_b", stage_b)):
+        below = tails[name]
+        row(cell, "met2", sum(TAIL_BUS) / 2, min(above.x0, below.x0 - 0.3), max(above.x1, below.x1 + 0.3), TAIL_BUS[1] - TAIL_BUS[0])
+
+    # Drain rows: osp and osn over stage A and the feedback pair, outp and outn over stage B
+    drains = {"osp": DRAIN_NEAR, "osn": DRAIN_FAR, "outp": DRAIN_NEAR, "outn": DRAIN_FAR}
+    for net in ("osp", "osn"):
+        row(cell, "met2", drains[net], STAGE_A_X, GAP_VERTICALS[net] + 0.285)
+    for net in ("outp", "outn"):
+        row(cell, "met2", drains[net], GAP_VERTICALS[net] - 0.285, CELL_WIDTH)
+
+    # Gate rows: inp and inn from the left edge, the rest from the gap between
+    # the feedback pair and stage B, each near row meeting a far drain row so
+    # that both nets of a pair climb the same height
+    row(cell, "met2", GATE_FAR, 0.0, stage_a.x1)
+    row(cell, "met2", GATE_NEAR, 0.0, stage_a.x1)
+    gates = {"outp": GATE_FAR + gate_shift_feedback, "outn": GATE_NEAR + gate_shift_feedback,
+             "osp": GATE_FAR + gate_shift_b, "osn": GATE_NEAR + gate_shift_b}
+    for net in ("outp", "outn"):
+        row(cell, "met2", gates[net], feedback.x0, GAP_VERTICALS[net] + 0.285)
+    for net in ("osp", "osn"):
+        row(cell, "met2", gates[net], GAP_VERTICALS[net] - 0.285, stage_b.x1)
+    for net, x in GAP_VERTICALS.items():
+        box(cell, "met3", x - 0.2, gates[net] - 0.2, x + 0.2, drains[net] + 0.2)
+        via2(cell, x, gates[net])
+        via2(cell, x, drains[net])
+
+    # Loads
+    load_group(cell, (stage_a.x0 + stage_a.x1 - GROUP_WIDTH) / 2, 2.25, ("osp", "osn"), drains)
+    load_group(cell, stage_b.x1 - GROUP_WIDTH, 4.80, ("outp", "outn"), drains)
+    return cell, tails
+
+
+# ------------------------------------------------------------------------------
+# Chain
+# ------------------------------------------------------------------------------
+
+def rail(cell, y0, y1, x1):
+    """Supply rail of met1 to met4 joined by via arrays; returns the via counts per um."""
+    for layer in ("met1", "met2", "met3", "met4"):
+        box(cell, layer, 0, y0, x1, y1)
+    counts = {}
+    for layer, size, pitch in (("via1", VIA1, 0.5), ("via2", VIA2, 0.6), ("via3", VIA2, 0.6)):
+        counts[layer] = cuts(cell, layer, 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, size, pitch) / (x1 - 0.4)
+    return counts
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXTS[layer][0], texttype=TEXTS[layer][1]))
+
+
+def core():
+    gain, tails = gain_cell()
+    cell = gdstk.Cell("la_core")
+    width = 2 * CELL_PITCH + CELL_WIDTH
+    for i in range(3):
+        cell.add(gdstk.Reference(gain, (i * CELL_PITCH, 0)))
+
+    # Rails and bias line
+    vias = rail(cell, -VSS_RAIL, 0, width)
+    rail(cell, CELL_HEIGHT, CELL_HEIGHT + VDD_RAIL, width)
+    row(cell, "met2", sum(VBN_ROW) / 2, 0, width, VBN_ROW[1] - VBN_ROW[0])
+
+    # Links from each cell's outputs to the next one's inputs
+    gate_below = {DRAIN_NEAR: GATE_FAR, DRAIN_FAR: GATE_NEAR}
+    names = (("a1p", "a1n"), ("a2p", "a2n"))
+    for i in range(2):
+        edge = i * CELL_PITCH + CELL_WIDTH
+        for offset, drain, name in zip(LINK_VERTICALS, (DRAIN_NEAR, DRAIN_FAR), names[i]):
+            x, gate = edge + offset, gate_below[drain]
+            row(cell, "met2", drain, edge - 0.1, x + 0.285)
+            row(cell, "met2", gate, x - 0.285, edge + CELL_PITCH - CELL_WIDTH + 0.1)
+            box(cell, "met3", x - 0.2, gate - 0.2, x + 0.2, drain + 0.2)
+            via2(cell, x, drain)
+            via2(cell, x, gate)
+            label(cell, "met3", name, x, (gate + drain) / 2)
+
+    # Ports
+    label(cell, "met2", "inp", 0.3, GATE_FAR)
+    label(cell, "met2", "inn", 0.3, GATE_NEAR)
+    label(cell, "met2", "osp", STAGE_A_X + 0.3, DRAIN_NEAR)
+    label(cell, "met2", "osn", STAGE_A_X + 0.3, DRAIN_FAR)
+    label(cell, "met2", "outp", width - 0.3, DRAIN_NEAR)
+    label(cell, "met2", "outn", width - 0.3, DRAIN_FAR)
+    label(cell, "met2", "vbn", 0.3, sum(VBN_ROW) / 2)
+    label(cell, "met1", "vdd", width / 2, CELL_HEIGHT + VDD_RAIL / 2)
+    label(cell, "met1", "vss", width / 2, -VSS_RAIL / 2)
+    return gain, cell, tails, vias, width
+
+
+# ------------------------------------------------------------------------------
+# Drop on vss
+# ------------------------------------------------------------------------------
+
+def vss_drop(tails, vias, width):
+    """Worst static drop from a tail source to the vss label, in V.
+
+    The rail is taken as one sheet of its four metals in parallel, and all of
+    a tail's current as climbing the via stack under its own row. The licons
+    and mcons of each finger are left out: the bias diode's fingers carry
+    about the same current through the same contacts, so both shift alike.
+    """
+    siemens_per_square = sum(1 / SHEET[layer] for layer in ("met1", "met2", "met3", "met4"))
+    rail_ohm_per_um = 1 / (siemens_per_square * VSS_RAIL)
+    strip_ohm = SHEET["met1"] * ((TAIL_TOP - TAIL_BOTTOM) / 2 + TAIL_BOTTOM + 0.2) / SOURCE_STRIP
+    pin = width / 2    # where core() puts the vss label
+
+    injections = []
+    for i in range(3):
+        for name, island in tails.items():
+            fingers = sum(count for _, count in island.sources)
+            length = island.x1 - island.x0
+            stack_ohm = sum(VIA_OHMS[layer] / (vias[layer] * length) for layer in vias)
+            for x, count in island.sources:
+                current = TAIL_CURRENT[name] * count / fingers
+                local = current * strip_ohm + TAIL_CURRENT[name] * stack_ohm
+                injections.append((i * CELL_PITCH + x, current, local, f"x{i + 1} {name}"))
+
+    worst = (0.0, "")
+    for x, _, local, where in injections:
+        rail_drop = 0.0
+        for other_x, current, _, _ in injections:
+            if (other_x - pin) * (x - pin) > 0:
+                rail_drop += current * rail_ohm_per_um * min(abs(x - pin), abs(other_x - pin))
+        worst = max(worst, (local + rail_drop, where))
+    return worst
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+if __name__ == "__main__":
+    gain, top, tails, vias, width = core()
+    library = gdstk.Library("la_core", unit=1e-6, precision=1e-9)
+    library.add(gain, top)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(OUTPUT)
+
+    drop, where = vss_drop(tails, vias, width)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"cell_area_um2 = {CELL_WIDTH * CELL_HEIGHT:.0f}    ({CELL_WIDTH:.2f} x {CELL_HEIGHT:.2f} um between the rails)")
+    print(f"core_area_um2 = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
+    print(f"vss_drop_mv   = {drop * 1e3:.2f}    (worst tail source, {where}, to the vss pin)")
+    print(f"wrote {OUTPUT}")
