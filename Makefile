@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/perlim.toml
 BENCHES := ac prbs_small prbs_large wake power gain_loop dcoc_loop
 
-.PHONY: all setup build check-stimulus tt records test pytest signoff tables clean
+.PHONY: all setup build check-stimulus tt records crossed test pytest signoff tables clean
 
 all: tt
 
@@ -21,11 +21,14 @@ setup:
 # Generated sources
 # ------------------------------------------------------------------------------
 
-build: build/stimulus/prbs7.inc
+build: build/stimulus/prbs7.inc build/layout/la_core.gds
 
 build/stimulus/prbs7.inc: perlim/stimulus.py perlim/measure.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m perlim.stimulus --out $@
+
+build/layout/la_core.gds: layout/la_core.py
+	$(PYTHON) layout/la_core.py
 
 # The committed include must equal the one just built.
 check-stimulus: build/stimulus/prbs7.inc
@@ -76,6 +79,24 @@ records: $(RECORDS)/prbs7_lead.inc $(RECORDS)/prbs7_preamble.inc
 	    echo "== range at $$corner"; \
 	    grep -E '^-?[0-9]+\.[0-9]+ -?[0-9.eE+-]+ -?[0-9.eE+-]+ *$$' $(RECORDS)/range_$$corner/spec/range/$$corner/run.log; \
 	done
+
+# ------------------------------------------------------------------------------
+# Record runs at crossed corners
+# ------------------------------------------------------------------------------
+
+CROSSED         := build/crossed
+CROSSED_CORNERS ?= ss_lowrc_cold ss_lowrc_hot ff_lowv_hot ff_highrc_cold ff_highrc_hot \
+                   sf_lowv_cold sf_highv_hot fs_lowv_cold fs_highv_hot
+CROSSED_BENCHES ?= ac gain_loop dcoc_loop prbs_small range
+CROSSED_RUNS    := $(foreach corner,$(CROSSED_CORNERS),$(foreach bench,$(CROSSED_BENCHES),$(CROSSED)/$(corner)/$(bench)/spec/values.csv))
+
+# Each run is made once; delete build/crossed to run them again. A run that
+# misses a row or fails goes on to the others, and the table marks it.
+crossed: $(CROSSED_RUNS)
+	$(PYTHON) -m perlim.crossed $(CROSSED) --corners $(CROSSED_CORNERS) --benches $(CROSSED_BENCHES) > $(CROSSED)/crossed.rst
+
+$(CROSSED)/%/spec/values.csv:
+	-signoff sim benches/records/crossed.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 --out $(CROSSED)/$*
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
