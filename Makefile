@@ -21,7 +21,7 @@ setup:
 # Generated sources
 # ------------------------------------------------------------------------------
 
-build: build/stimulus/prbs7.inc build/layout/la_core.gds
+build: build/stimulus/prbs7.inc build/layout/la_core.gds build/extracted/la_core_merged.spice
 
 build/stimulus/prbs7.inc: perlim/stimulus.py perlim/measure.py
 	mkdir -p $(dir $@)
@@ -29,6 +29,11 @@ build/stimulus/prbs7.inc: perlim/stimulus.py perlim/measure.py
 
 build/layout/la_core.gds: layout/la_core.py
 	$(PYTHON) layout/la_core.py
+
+# Magic's extraction, with the parallel fingers of each device merged
+build/extracted/la_core_merged.spice: build/layout/la_core.gds layout/merge.py cells/la_core.spice cells/la_gain.spice
+	signoff extract signoff/perlim_core.toml la_core -D merged= --out build/extracted/log
+	$(PYTHON) layout/merge.py build/extracted/la_core.spice $@
 
 # The committed include must equal the one just built.
 check-stimulus: build/stimulus/prbs7.inc
