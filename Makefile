@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/perlim.toml
+CONFIGS := signoff/perlim_core.toml signoff/perlim.toml
 BENCHES := ac prbs_small prbs_large wake power gain_loop dcoc_loop
 
 .PHONY: all setup build check-stimulus tt records crossed test pytest signoff tables clean
@@ -35,9 +36,14 @@ build/extracted/la_core_merged.spice: build/layout/la_core.gds layout/merge.py c
 	signoff extract signoff/perlim_core.toml la_core -D merged= --out build/extracted/log
 	$(PYTHON) layout/merge.py build/extracted/la_core.spice $@
 
-# The committed include must equal the one just built.
-check-stimulus: build/stimulus/prbs7.inc
-	cmp $< benches/prbs7.inc
+build/stimulus/burst_prbs7.inc: perlim/stimulus.py perlim/measure.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m perlim.stimulus --out $@ --preamble-bits 453 --lead-bits 7 --preamble-level 4
+
+# The committed includes must equal the ones just built.
+check-stimulus: build/stimulus/prbs7.inc build/stimulus/burst_prbs7.inc
+	cmp build/stimulus/prbs7.inc benches/prbs7.inc
+	cmp build/stimulus/burst_prbs7.inc benches/burst_prbs7.inc
 
 tables:
 	$(PYTHON) -m perlim.gmid --out perlim/tables
@@ -112,9 +118,13 @@ test: pytest signoff
 pytest: check-stimulus
 	$(PYTHON) -m pytest -q tests
 
-# signoff exits 1 on FAIL and 2 on ERROR; OPEN and PASS exit 0.
+# signoff exits 1 on FAIL and 2 on ERROR; OPEN and PASS exit 0. Every
+# configuration runs whole, and the target fails if any of them fails.
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -24,10 +24,8 @@ xibfp fasti fastb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * Reference input
 * ------------------------------------------------------------------------------
 
-* The series switch opens the iref path in power-down, so the reference source
-* draws nothing, and the diode gate is then clamped to vss. It is a full
-* transmission gate because the node sits near 1 V, where an NMOS alone is
-* nearly off at ss_cold.
+* A full transmission gate, since an NMOS alone is nearly off near 1 V at
+* ss_cold
 xsrn iref pdb nref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xsrp iref pdi nref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=27.16
 xdref nref nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ unit diode, 20 uA/um, gm/ID 9.4 (nfet tt L 0.25)
@@ -45,8 +43,7 @@ xcbp vbp pdb  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * NMOS gate lines
 * ------------------------------------------------------------------------------
 
-* Each line has its own 200 uA diode of two units. About 2 pF of tail gates on
-* vbg then settle in roughly 10 ns at ss_cold, well inside the 50 ns allowed.
+* One 200 uA diode a line, so that each line settles within about 13 ns
 
 * Gain cells
 xpg  ng  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=12 ad=13.05 as=14.5 pd=97.48 ps=104.0
@@ -69,9 +66,7 @@ xcd  vbd pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * Offset loop reference
 * ------------------------------------------------------------------------------
 
-* Replica of the conducting side of the offset correction pair at full steer:
-* a pair device at its density over a resistor that stands for the tail's
-* saturation voltage, so vref tracks what the pair needs over the corners.
+* Replica of the correction pair's conducting side at full steer
 xpr  vref vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.25 nf=6 ad=13.05 as=13.05 pd=93.48 ps=93.48   $ 100 uA at the density of xmpd
 xdr  vref vref nr1 vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74     $ 6.7 uA/um, the pair's density at 0.6 mA
 xrr  nr1  vss  vss sky130_fd_pr__res_high_po w=1.41 l=14.0                                          $ 3.5 kohm: 0.35 V, so the tail stays saturated at full steer
@@ -82,8 +77,8 @@ xcrp vref pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * Termination common mode
 * ------------------------------------------------------------------------------
 
-* Replica of a gain-cell load drop. In power-down the PMOS feed switch opens,
-* so no current flows from vdd through the replica into the driving stage.
+* Replica of a gain-cell load drop. The feed switch opens in power-down, so
+* that no current flows from vdd into a DC-coupled driver.
 xrv  vdd nv  vss sky130_fd_pr__res_high_po w=1.41 l=16.6                                           $ 4 kohm at 100 uA: vdd - 0.4 V
 xnv  nv  nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58         $ unit, 100 uA
 xrf  nv  nf  vss sky130_fd_pr__res_high_po w=1.41 l=8.2                                            $ 2 kohm feed

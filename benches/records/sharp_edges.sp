@@ -42,13 +42,16 @@ xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
 * Run
 * ------------------------------------------------------------------------------
 
+* The step limit of 3 ps is what the run needs: left to the 2 ps print step,
+* ngspice stops with "timestep too small" at a data breakpoint, as it does in
+* breakpoint.sp with no block of the macro.
 .control
 set num_threads=1
 save outp outn
 foreach value 0.02
   alterparam amp = $value
   reset
-  tran 2p 400n
+  tran 2p 400n 0 3p
   let swing_mv = (vecmax(v(outp) - v(outn)) - vecmin(v(outp) - v(outn)))*1e3
   print swing_mv
 end
