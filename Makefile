@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 CONFIG  := signoff/perlim.toml
 CONFIGS := signoff/perlim_core.toml signoff/perlim.toml
-BENCHES := ac prbs_small prbs_large wake power gain_loop dcoc_loop
+BENCHES := ac prbs_small prbs_large wake burst power gain_loop dcoc_loop
 
-.PHONY: all setup build check-stimulus tt records crossed test pytest signoff tables clean
+.PHONY: all setup build check-stimulus tt records records-loop crossed test pytest signoff tables clean
 
 all: tt
 
@@ -57,6 +57,8 @@ tt: build
 	    echo "== $$bench at tt"; \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
 	done
+	@echo "== core_ac at tt"
+	signoff sim signoff/perlim_core.toml core_ac --corner tt --samples 0
 
 # ------------------------------------------------------------------------------
 # Record runs at the typical corner
@@ -89,6 +91,27 @@ records: $(RECORDS)/prbs7_lead.inc $(RECORDS)/prbs7_preamble.inc
 	    signoff sim benches/records/records.toml range --corner $$corner --samples 0 --out $(RECORDS)/range_$$corner; \
 	    echo "== range at $$corner"; \
 	    grep -E '^-?[0-9]+\.[0-9]+ -?[0-9.eE+-]+ -?[0-9.eE+-]+ *$$' $(RECORDS)/range_$$corner/spec/range/$$corner/run.log; \
+	done
+
+# ------------------------------------------------------------------------------
+# Record runs of the offset loop
+# ------------------------------------------------------------------------------
+
+# Transients with 75 ps edges, the simulator's breakpoint failure, the duty
+# over 2 us after fast falls, the wake's settling over mismatch at ss_cold,
+# and the OTA offset against x3's limited swing
+records-loop:
+	-signoff sim benches/records/records.toml breakpoint --corner tt --samples 0 --out $(RECORDS)/breakpoint
+	@set -e; for corner in tt ss_hot ss_cold; do \
+	    signoff sim benches/records/records.toml sharp_edges --corner $$corner --samples 0 --out $(RECORDS)/sharp_edges_$$corner; \
+	done
+	@set -e; for corner in tt ss_cold; do \
+	    signoff sim benches/records/records.toml handover --corner $$corner --samples 0 --out $(RECORDS)/handover_$$corner; \
+	done
+	signoff sim benches/records/records.toml wake_settle --corner ss_cold --samples 10 --at offset_open=40m --out $(RECORDS)/wake_settle_mismatch
+	signoff sim benches/records/records.toml dc_dcoc --corner ss_cold --samples 30 --schematic --out $(RECORDS)/dc_dcoc_mismatch_ss_cold
+	@set -e; for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    signoff sim benches/records/records.toml x3_swing --corner $$corner --samples 0 --out $(RECORDS)/x3_swing_$$corner; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,9 @@ perlim design review
 
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and reported only faults that they could
-show. A second reading of the plan added cases R1 to R4. The table below gives
+show. A second reading of the plan added cases R1 to R4, a second review of
+the drawn core, the sequencer and the model added findings 11 to 17, and the
+crossed corners added cases C1 to C3. The table below gives
 each failing case, its severity, the fix and the run that covers it. A run
 named as covering a case is a bench of signoff/perlim.toml unless it says
 otherwise, and doc/design_notes.rst holds the recorded runs.
@@ -140,3 +142,89 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        293 ns at ss_cold.
      - wake at every corner, the own row wake_large_offset (20 mV at the pins
        at ss_cold and ss_hot), dcoc_loop fast_ugf_mhz and fast_pm_deg.
+   * - 11
+     - The sensitivity integrated an input-referred noise density to 10 GHz,
+       where the cells have rolled off, and found no bracket.
+     - serious
+     - The output noise is integrated from 1 MHz to 10 GHz and referred to
+       the pins by the gain at 100 MHz.
+     - Pending (model).
+   * - 12
+     - A model fitted on the bare cell and a gain_loop bench on the bare cell
+       would miss the wiring of the drawn core.
+     - serious
+     - The inter-cell nets are labelled in la_core, and gain_loop judges x2
+       inside the extracted la_core, driven by x1 and loaded by x3. The model
+       is still to be fitted there.
+     - gain_loop at every corner on the extraction; the model is pending.
+   * - 13
+     - A capacitance-only extraction hides the vss drop under the tails.
+     - moderate
+     - Each tail row drops into its own part of a 7 um vss rail of met1 to
+       met4, and layout/la_core.py prints the worst tail-source drop, 1.27 mV
+       with vss taken at the middle of the bottom rail.
+     - The figure printed by ``make build``.
+   * - 14
+     - A wake comparison in the model bench would take CI past 30 minutes.
+     - moderate
+     - The model bench runs .ac, .dc and .noise only.
+     - Pending (model).
+   * - 15
+     - The OTA offset budget was taken at 400 mVpp instead of x3's limited
+       swing.
+     - moderate
+     - The budget is 1 % of duty at x3's limited swing at the worst corner,
+       recomputed in the design notes from the record of the swing.
+     - dc_dcoc mismatch record and the wake settling record at ss_cold.
+   * - 16
+     - The loop's real margin is to the end of fast mode, not to the 500 ns
+       row.
+     - moderate
+     - Settled means a duty within 49 % to 51 %. The record of ten mismatch
+       samples at ss_cold holds it against 80 % of the 344 ns to the end of
+       fast mode.
+     - The wake_settle record at ss_cold; N_FAST is chosen with la_wake.
+   * - 17
+     - Small data after a wake at ss_cold read 0.18 UI of DDJ, from the
+       residual that the fast loop left and a step at the hand-over.
+     - serious
+     - The fast OTA runs at three times the current, so it slews 20 mV of
+       correction in about a third of the time. Outside fast mode its output
+       joins its own mirror diode instead of vref, because its current into
+       vref moved the correction pair's reference and stepped the offset by
+       about 1 mV within 50 ns of fast falling.
+     - The own row burst_ddj at tt, ss_cold and ss_hot, and the handover
+       record.
+   * - S1
+     - A plain transient of the macro with 75 ps data edges stopped with
+       "timestep too small" at a data breakpoint.
+     - moderate
+     - No cause in the netlist. The same stop occurs at the same breakpoint
+       with every block removed but la_term and la_bias, with amplitude zero,
+       and on a deck of one inverter, so the decks give the transient a step
+       limit of 3 ps.
+     - The sharp_edges and breakpoint records.
+   * - C1
+     - ss with low resistors at 1.62 V and 85 C gave 39.3 dB, under the
+       40 dB of the gain row.
+     - serious
+     - The buffer pair doubled in width (w=400), which adds about 2.4 dB of
+       gain outside the offset loop and leaves its loop gain unchanged.
+     - ac in the crossed-corner record.
+   * - C2
+     - sf at 1.62 V and -40 C: the fast-mode phase margin fell to 22 degrees,
+       because the PMOS mirror of the fast OTA leaves its diode-side cascode
+       in triode.
+     - moderate
+     - Not mended. A low-threshold mirror gave 57 degrees but cut the fast
+       loop's DC gain to 49 dB and raised the burst DDJ at ss_cold to 0.33 UI.
+       The case stands in signoff/pending with its wake and burst runs.
+     - dcoc_loop, wake and burst in the crossed-corner record.
+   * - C3
+     - sf at 1.62 V and -40 C: x3 keeps 0.32 mV at zero offset, over the
+       0.3 mV that the range record counts as held, so the range reads under
+       25 mV.
+     - minor
+     - None. 0.32 mV at x3 is about 2 uV at the pins, and a finer sweep held
+       both sides to 27 mV.
+     - range in the crossed-corner record.

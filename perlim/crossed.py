@@ -20,6 +20,7 @@ FIGURES = {
     "prbs_small": ("vout_mvpp", "ddj_ui", "bit_errors"),
     "range":      ("pins_mv",),
     "wake":       ("wake_ns",),
+    "burst":      ("ddj_ui",),
 }
 HELD_MV    = 0.3
 SWEEP      = "pins_mv x3_mv integrator_mv"
