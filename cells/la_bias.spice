@@ -24,8 +24,9 @@ xibfp fasti fastb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 * Reference input
 * ------------------------------------------------------------------------------
 
-* A full transmission gate, since an NMOS alone is nearly off near 1 V at
-* ss_cold
+* Series switch, open in power-down, then the diode and its clamp. The switch
+* is a full transmission gate, since an NMOS alone is nearly off near 1 V at
+* ss_cold.
 xsrn iref pdb nref vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xsrp iref pdi nref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.32 ps=27.16
 xdref nref nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58        $ unit diode, 20 uA/um, gm/ID 9.4 (nfet tt L 0.25)
