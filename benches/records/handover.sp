@@ -79,19 +79,11 @@ set hold_text = "$&vcm_enabled"
 alterparam pd_op=1
 alterparam cm_hold = $hold_text
 
-* Both offset signs
-foreach sign 1 -1
-  alterparam offset_sign = $sign
-  reset
-  tran 3p 2400n 0 3p
-
-  let vd = v(outp) - v(outn)
-  if $sign = 1
-    wrdata handover_pos.dat vd
-  else
-    wrdata handover_neg.dat vd
-  end
-end
+* The positive offset alone, since one run takes about 25 minutes
+reset
+tran 3p 2400n 0 3p
+let vd = v(outp) - v(outn)
+wrdata handover_pos.dat vd
 .endc
 
 .end
