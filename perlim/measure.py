@@ -425,7 +425,7 @@ def _measure_records(args, parser, measure):
     for name, worst in WORST.items():
         values = [figures.get(name) for _, figures in results]
         # a figure missing from one record is missing from the worst too
-        if values[0] is not None and None not in values:
+        if None not in values:
             combined[name] = worst(values)
         elif any(value is not None for value in values):
             print(f"measure {args.command}: {name} is missing from a record, so it is "
