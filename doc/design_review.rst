@@ -180,9 +180,10 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - The loop's real margin is to the end of fast mode, not to the 500 ns
        row.
      - moderate
-     - Settled means a duty within 49 % to 51 %. The record of ten mismatch
-       samples at ss_cold holds it against 80 % of the 344 ns to the end of
-       fast mode.
+     - Settled means a duty within 49 % to 51 %. Not met with mismatch: over
+       ten samples at ss_cold no sample settled in both signs within 80 % of
+       the 344 ns to the end of fast mode, because the fast loop settles on
+       its own offset. The budget stands in signoff/pending.
      - The wake_settle record at ss_cold; N_FAST is chosen with la_wake.
    * - 17
      - Small data after a wake at ss_cold read 0.18 UI of DDJ, from the
