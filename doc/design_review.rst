@@ -194,8 +194,9 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        joins its own mirror diode instead of vref, because its current into
        vref moved the correction pair's reference and stepped the offset by
        about 1 mV within 50 ns of fast falling.
-     - The own row burst_ddj at tt, ss_cold and ss_hot, and the handover
-       record.
+     - The own row burst_ddj at tt, ss_cold and ss_hot (0.105 UI or less).
+       The handover record shows a slow drift of 0.5 % to 0.9 % of duty over
+       the microsecond after fast falls, which stands in signoff/pending.
    * - S1
      - A plain transient of the macro with 75 ps data edges stopped with
        "timestep too small" at a data breakpoint.
