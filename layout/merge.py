@@ -4,7 +4,7 @@
 """python3 layout/merge.py IN.spice OUT.spice
 
 Magic writes every finger of la_core as its own transistor, about 450 of them,
-which made the macro's transient benches three to four times slower than the
+which made the macro's transient benches over four times slower than the
 schematic. Fingers that share their gate, bulk, model, length and finger width,
 and whose source and drain join the same two nets in either order, are written
 as one device with nf fingers and the summed width and junction geometry.
