@@ -10,12 +10,23 @@
 .subckt la_gain inp inn outp outn osp osn vbn vdd vss
 
 * Stage A loads
-xrap vdd osp  vss sky130_fd_pr__res_high_po w=5.73 l=2.25    $ 200 ohm: 0.36 V drop at 1.8 mA, stage A gain 3.8
-xran vdd osn  vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+* Four 800 ohm strips a side. A side carries the whole stage A tail and, in x1,
+* the whole correction tail, 4.8 mA at ff_hot, so 210 uA/um of strip width.
+xrap1 vdd osp  vss sky130_fd_pr__res_high_po w=5.73 l=12.84   $ 200 ohm a side: 0.36 V drop at 1.8 mA, stage A gain 3.8
+xrap2 vdd osp  vss sky130_fd_pr__res_high_po w=5.73 l=12.84
+xrap3 vdd osp  vss sky130_fd_pr__res_high_po w=5.73 l=12.84
+xrap4 vdd osp  vss sky130_fd_pr__res_high_po w=5.73 l=12.84
+xran1 vdd osn  vss sky130_fd_pr__res_high_po w=5.73 l=12.84
+xran2 vdd osn  vss sky130_fd_pr__res_high_po w=5.73 l=12.84
+xran3 vdd osn  vss sky130_fd_pr__res_high_po w=5.73 l=12.84
+xran4 vdd osn  vss sky130_fd_pr__res_high_po w=5.73 l=12.84
 
 * Stage B loads
-xrbp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=4.80    $ 345 ohm: 0.34 V common-mode drop, 1.4 Vpp limiting, cell gain 15.1 dB at tt for 13.9 dB at ff_hot
-xrbn vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=4.80
+* Two 690 ohm strips a side, 200 uA/um with the whole 2.3 mA tail at ff_hot
+xrbp1 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=10.88   $ 345 ohm a side: 0.34 V common-mode drop, 1.4 Vpp limiting, cell gain 15.1 dB at tt for 13.9 dB at ff_hot
+xrbp2 vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=10.88
+xrbn1 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=10.88
+xrbn2 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=10.88
 
 * Stage A
 * Signal devices use L 0.25 because gm/gds near 17 at L 0.15 costs about a fifth
