@@ -7,7 +7,7 @@ CONFIG  := signoff/perlim.toml
 CONFIGS := signoff/perlim_core.toml signoff/perlim.toml
 BENCHES := ac prbs_small prbs_large wake burst power gain_loop dcoc_loop seq_bench seq_flow
 
-.PHONY: all setup build check-stimulus tt records records-loop crossed model-wake plots test pytest signoff tables clean
+.PHONY: all setup build check-stimulus tt records records-loop density crossed model-wake plots test pytest signoff tables clean
 
 all: tt
 
@@ -89,6 +89,7 @@ tt: build
 # ------------------------------------------------------------------------------
 
 RECORDS := build/records
+comma   := ,
 
 $(RECORDS)/prbs7_lead.inc: perlim/stimulus.py perlim/measure.py
 	mkdir -p $(dir $@)
@@ -137,6 +138,22 @@ records-loop:
 	@set -e; for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	    signoff sim benches/records/records.toml x3_swing --corner $$corner --samples 0 --out $(RECORDS)/x3_swing_$$corner; \
 	done
+
+# ------------------------------------------------------------------------------
+# Resistor current density
+# ------------------------------------------------------------------------------
+
+# Each resistor's worst current through a wake into overload at the five
+# corners, tabled for the design notes
+DENSITY_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+density: build
+	signoff sim benches/records/records.toml density --corner $(DENSITY_CORNERS) --samples 0 \
+	    --out $(RECORDS)/density
+	$(PYTHON) -m perlim.density table --corners $(DENSITY_CORNERS) \
+	    $(foreach corner,$(subst $(comma), ,$(DENSITY_CORNERS)),$(RECORDS)/density/spec/density/$(corner)) \
+	    > $(RECORDS)/density.rst
+	cat $(RECORDS)/density.rst
 
 # ------------------------------------------------------------------------------
 # Record runs at crossed corners
