@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import pathlib
+import sys
 
 import gdstk
 
@@ -45,8 +46,8 @@ IMPLANT       = 0.125
 # Resistor heads as Magic's res_high_po generator draws them
 RESISTOR_WIDTH = 5.73
 RESISTOR_SPACE = 0.48
+STRIP_PITCH    = RESISTOR_WIDTH + RESISTOR_SPACE
 HEAD           = 2.08
-GROUP_WIDTH    = 4 * RESISTOR_WIDTH + 3 * RESISTOR_SPACE
 
 # Sheet and via resistances, typical, from the extract section of sky130A.tech
 SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}   # ohm/sq
@@ -54,6 +55,12 @@ VIA_OHMS = {"via1": 4.5, "via2": 3.41, "via3": 3.41}                    # ohm ea
 
 # Tail currents of one cell at tt
 TAIL_CURRENT = {"tail_a": 3.3e-3, "tail_b": 2.0e-3, "tail_feedback": 0.37e-3}
+
+# Worst tail currents, from an operating point of the schematic macro at
+# ff_hot, the corner of the highest currents. The correction tail of the offset
+# loop lands on osp and osn of x1.
+WORST_CURRENT = {"tail_a": 3.854e-3, "tail_b": 2.295e-3, "tail_feedback": 0.446e-3, "correction": 0.960e-3}
+DENSITY_LIMIT = 500.0    # uA per um of strip width, the kit's modelled range
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -74,14 +81,17 @@ PAIR_TOP      = PAIR_BOTTOM + 7.0
 DRAIN_NEAR    = PAIR_TOP + 0.75
 DRAIN_FAR     = DRAIN_NEAR + ROW_PITCH
 RESISTOR_BASE = DRAIN_FAR + 1.05
-CELL_HEIGHT   = RESISTOR_BASE + 9.50
+ROW_GAP       = 1.00     # between the two rows of load strips
+STRAP_REACH   = 0.30     # vdd strap of the lower row, past the poly
+LOAD_LENGTH   = {"stage_a": 12.84, "stage_b": 10.88}
+CELL_HEIGHT   = RESISTOR_BASE + 2 * (LOAD_LENGTH["stage_a"] + 2 * HEAD) + ROW_GAP + 0.50
 VSS_RAIL      = 7.00     # taller than vdd's, since its drop moves the tail currents
 VDD_RAIL      = 5.00
 
 # Columns, on the 0.6 um grid of the fingers so that strips from above and
 # below meet in the tail buses either merged or a full space apart
-CELL_WIDTH    = 60.0
-CELL_PITCH    = 63.0
+CELL_WIDTH    = 62.4
+CELL_PITCH    = 65.4
 STAGE_A_X     = 0.6
 FEEDBACK_X    = 27.6
 STAGE_B_X     = 38.4
@@ -90,6 +100,15 @@ TAIL_F_X      = 28.8
 TAIL_B_X      = 42.0
 GAP_VERTICALS = {"osp": 34.6, "osn": 35.4, "outp": 36.2, "outn": 37.0}
 LINK_VERTICALS = (0.9, 2.1)   # p and n, from the right edge of a cell
+
+# Load strips in two rows, the lower row first: A and B are the two sides of
+# the stage, D a dummy. Each side has half its strips in each row, so that
+# the pair shares its centroid in both directions.
+LOAD_ORDER    = {"stage_a": ("DABBAD", "DBAABD"), "stage_b": ("DABD", "DBAD")}
+LOAD_X        = {"stage_a": 0.39, "stage_b": 0.39 + 6 * STRIP_PITCH}
+DROP_WIDTH    = 1.20     # met3 from a load head to its drain row
+DROP_OFFSET   = 1.20     # of each drop from its column centre
+DROP_PAD      = 1.00     # half width of the met2 under a drop
 
 
 def snap(value):
@@ -323,28 +342,67 @@ def resistor(cell, x0, y0, length):
     return heads
 
 
-def load_group(cell, x0, length, nets, rows):
-    """Two loads side by side between dummy strips; dummies shorted to vdd."""
-    for i in range(4):
-        left = x0 + i * (RESISTOR_WIDTH + RESISTOR_SPACE)
-        bottom, top = resistor(cell, left, RESISTOR_BASE, length)
-        box(cell, "met1", left + 0.02, top[0], left + RESISTOR_WIDTH - 0.02, CELL_HEIGHT + 0.5)
-        if i in (0, 3):
-            box(cell, "met1", left + 0.02, bottom[0], left + RESISTOR_WIDTH - 0.02, top[1])
-            continue
+def load_drop(cell, x, head, net, nets, rows):
+    """met3 from a strip's lower head down across both drain rows, via on its own row."""
+    box(cell, "met2", x - DROP_PAD, head[0], x + DROP_PAD, head[1])
+    cuts(cell, "via1", x - DROP_PAD + 0.05, head[0] + 0.1, x + DROP_PAD - 0.05, head[1] - 0.1, VIA1, 0.4)
+    cuts(cell, "via2", x - 0.5, head[0] + 0.1, x + 0.5, head[1] - 0.1, VIA2, 0.45)
+    box(cell, "met3", x - DROP_WIDTH / 2, min(rows[other] for other in nets) - 0.2, x + DROP_WIDTH / 2, head[1])
+    for offset in (-0.4, 0.0, 0.4):
+        via2(cell, x + offset, rows[net])
 
-        # Load head down to its drain row on met3, both loads across both rows
-        centre, row_y = left + RESISTOR_WIDTH / 2, rows[nets[i - 1]]
-        box(cell, "met2", left + 0.02, bottom[0], left + RESISTOR_WIDTH - 0.02, bottom[1])
-        cuts(cell, "via1", left + 0.1, bottom[0] + 0.1, left + RESISTOR_WIDTH - 0.1, bottom[1] - 0.1, VIA1, 0.4)
-        cuts(cell, "via2", centre - 0.5, bottom[0] + 0.1, centre + 0.5, bottom[1] - 0.1, VIA2, 0.45)
-        box(cell, "met3", centre - 0.5, min(rows[net] for net in nets) - 0.2, centre + 0.5, bottom[1])
-        for x in (centre - 0.25, centre + 0.25):
-            via2(cell, x, row_y)
-    right = x0 + GROUP_WIDTH
-    top = RESISTOR_BASE + length + 2 * HEAD
-    box(cell, "psdm", x0 - 0.11, RESISTOR_BASE - 0.11, right + 0.11, top + 0.11)
-    box(cell, "rpm", x0 - 0.2, RESISTOR_BASE - 0.2, right + 0.2, top + 0.2)
+
+def load_group(cell, stage, nets, rows):
+    """Loads of one stage in two rows of strips; returns the drawn strip widths of each side."""
+    x0, length = LOAD_X[stage], LOAD_LENGTH[stage]
+    orders = LOAD_ORDER[stage]
+    columns = len(orders[0])
+    height = length + 2 * HEAD
+    bases = (RESISTOR_BASE, RESISTOR_BASE + height + ROW_GAP)
+    right = x0 + columns * STRIP_PITCH - RESISTOR_SPACE
+    widths = {net: [] for net in nets}
+
+    # Strips. Drops sit on the outer side of a column in the lower row and on
+    # the inner side in the upper row, mirrored about the middle of the group,
+    # so that both sides of the stage get the same drops and crossings.
+    for k in range(columns):
+        left = x0 + k * STRIP_PITCH
+        centre = left + RESISTOR_WIDTH / 2
+        outward = -1 if 2 * k < columns - 1 else 1
+        heads = [resistor(cell, left, base, length) for base in bases]
+        kinds = [order[k] for order in orders]
+        if "D" in kinds:
+            if kinds != ["D", "D"]:
+                raise ValueError(f"{stage}: column {k} mixes a dummy with a load")
+            continue
+        for row_index, ((bottom, _), kind) in enumerate(zip(heads, kinds)):
+            net = nets["AB".index(kind)]
+            widths[net].append(RESISTOR_WIDTH)
+            side = outward if row_index == 0 else -outward
+            load_drop(cell, centre + side * DROP_OFFSET, bottom, net, nets, rows)
+        top = heads[1][1]
+        box(cell, "met1", left + 0.02, top[0], left + RESISTOR_WIDTH - 0.02, CELL_HEIGHT + 0.5)
+
+    # vdd strap over the top heads of the lower row
+    strap = (bases[0] + HEAD + length - 0.02, bases[0] + height + STRAP_REACH)
+    for layer in ("met1", "met2"):
+        box(cell, layer, x0 + 0.02, strap[0], right - 0.02, strap[1])
+    cuts(cell, "via1", x0 + 0.1, strap[0] + 0.1, right - 0.1, strap[1] - 0.1, VIA1, 0.4)
+
+    # Dummies shorted and stacked up to the rail, which also feeds the strap
+    for k in (0, columns - 1):
+        left = x0 + k * STRIP_PITCH
+        box(cell, "met1", left + 0.02, bases[0] + 0.06, left + RESISTOR_WIDTH - 0.02, CELL_HEIGHT + 0.5)
+        for layer in ("met2", "met3"):
+            box(cell, layer, left + 0.02, strap[0], left + RESISTOR_WIDTH - 0.02, CELL_HEIGHT + 0.5)
+        cuts(cell, "via2", left + 0.1, strap[0] + 0.1, left + RESISTOR_WIDTH - 0.1, strap[1] - 0.1, VIA2, 0.45)
+
+    # Markers reach half a strip space sideways, so that those of the two
+    # stages meet rather than leave a gap under their spacing rules
+    top, side = bases[1] + height, RESISTOR_SPACE / 2
+    box(cell, "psdm", x0 - side, bases[0] - 0.11, right + side, top + 0.11)
+    box(cell, "rpm", x0 - side, bases[0] - 0.2, right + side, top + 0.2)
+    return widths
 
 
 # ------------------------------------------------------------------------------
@@ -397,9 +455,9 @@ def gain_cell():
         via2(cell, x, drains[net])
 
     # Loads
-    load_group(cell, (stage_a.x0 + stage_a.x1 - GROUP_WIDTH) / 2, 2.25, ("osp", "osn"), drains)
-    load_group(cell, stage_b.x1 - GROUP_WIDTH, 4.80, ("outp", "outn"), drains)
-    return cell, tails
+    loads = {"stage_a": load_group(cell, "stage_a", ("osp", "osn"), drains),
+             "stage_b": load_group(cell, "stage_b", ("outp", "outn"), drains)}
+    return cell, tails, loads
 
 
 # ------------------------------------------------------------------------------
@@ -421,7 +479,7 @@ def label(cell, layer, text, x, y):
 
 
 def core():
-    gain, tails = gain_cell()
+    gain, tails, loads = gain_cell()
     cell = gdstk.Cell("la_core")
     width = 2 * CELL_PITCH + CELL_WIDTH
     for i in range(3):
@@ -456,7 +514,7 @@ def core():
     label(cell, "met2", "vbn", 0.3, sum(VBN_ROW) / 2)
     label(cell, "met1", "vdd", width / 2, CELL_HEIGHT + VDD_RAIL / 2)
     label(cell, "met1", "vss", width / 2, -VSS_RAIL / 2)
-    return gain, cell, tails, vias, width
+    return gain, cell, tails, loads, vias, width
 
 
 # ------------------------------------------------------------------------------
@@ -498,19 +556,53 @@ def vss_drop(tails, vias, width):
 
 
 # ------------------------------------------------------------------------------
+# Load current density
+# ------------------------------------------------------------------------------
+
+def load_density(loads):
+    """Worst current per um of drawn strip width in any load, in uA/um.
+
+    A fully switched cell puts its whole stage A tail into one stage A load,
+    while the feedback current flows in the other. In x1 the whole correction
+    tail can land on the same load.
+    """
+    cases = []
+    for i in range(3):
+        current = WORST_CURRENT["tail_a"] + (WORST_CURRENT["correction"] if i == 0 else 0.0)
+        cases.append((current, "stage_a", f"stage A load of x{i + 1}"))
+        cases.append((WORST_CURRENT["tail_b"], "stage_b", f"stage B load of x{i + 1}"))
+
+    worst = (0.0, "")
+    for current, stage, where in cases:
+        for widths in loads[stage].values():
+            if not widths:
+                raise ValueError(f"{where} has no strips")
+            density = current / sum(widths) * 1e6
+            note = f"{where}, {current * 1e3:.2f} mA in {len(widths)} strips of {min(widths):.2f} um"
+            worst = max(worst, (density, note))
+    return worst
+
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 
 if __name__ == "__main__":
-    gain, top, tails, vias, width = core()
+    gain, top, tails, loads, vias, width = core()
+    drop, where = vss_drop(tails, vias, width)
+    density, strips = load_density(loads)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"cell_area_um2      = {CELL_WIDTH * CELL_HEIGHT:.0f}    ({CELL_WIDTH:.2f} x {CELL_HEIGHT:.2f} um between the rails)")
+    print(f"core_area_um2      = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
+    print(f"vss_drop_mv        = {drop * 1e3:.2f}    (worst tail source, {where}, to the vss pin)")
+    print(f"density_ua_per_um  = {density:.1f}    ({strips})")
+
+    # No GDS is written over the limit, so that make stops here on every run
+    if density > DENSITY_LIMIT:
+        sys.exit(f"la_core: {density:.1f} uA/um in a load strip, over the {DENSITY_LIMIT:.0f} uA/um of the model")
+
     library = gdstk.Library("la_core", unit=1e-6, precision=1e-9)
     library.add(gain, top)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(OUTPUT)
-
-    drop, where = vss_drop(tails, vias, width)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"cell_area_um2 = {CELL_WIDTH * CELL_HEIGHT:.0f}    ({CELL_WIDTH:.2f} x {CELL_HEIGHT:.2f} um between the rails)")
-    print(f"core_area_um2 = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
-    print(f"vss_drop_mv   = {drop * 1e3:.2f}    (worst tail source, {where}, to the vss pin)")
     print(f"wrote {OUTPUT}")
