@@ -12,7 +12,7 @@ import klayout.lay as lay
 LAYOUT = pathlib.Path("build/layout/la_core.gds")
 IMAGE = pathlib.Path("doc/la_core_layout.png")
 COLOURS = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-WIDTH, HEIGHT = 1600, 420
+WIDTH, HEIGHT = 1600, 600
 
 # Drawing layers only; the kit's file also shows pins, labels and markers
 SHOWN = {(65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20)}
