@@ -102,11 +102,12 @@ GAP_VERTICALS = {"osp": 34.6, "osn": 35.4, "outp": 36.2, "outn": 37.0}
 LINK_VERTICALS = (0.9, 2.1)   # p and n, from the right edge of a cell
 
 # Load strips in two rows, the lower row first: A and B are the two sides of
-# the stage, D a dummy. Each side has half its strips in each row, so that
-# the pair shares its centroid in both directions.
+# the stage, D a dummy. The upper row holds the sides in mirrored order, so
+# that both sides share one centroid across and up the cell, and a gradient's
+# square and cross terms cancel as well.
 LOAD_ORDER    = {"stage_a": ("DABBAD", "DBAABD"), "stage_b": ("DABD", "DBAD")}
 LOAD_X        = {"stage_a": 0.39, "stage_b": 0.39 + 6 * STRIP_PITCH}
-DROP_WIDTH    = 1.20     # met3 from a load head to its drain row
+DROP_WIDTH    = 1.20     # met3 from a load head to its drain row, room for three via2 there
 DROP_OFFSET   = 1.20     # of each drop from its column centre
 DROP_PAD      = 1.00     # half width of the met2 under a drop
 
