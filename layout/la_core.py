@@ -61,6 +61,7 @@ TAIL_CURRENT = {"tail_a": 3.3e-3, "tail_b": 2.0e-3, "tail_feedback": 0.37e-3}
 # loop lands on osp and osn of x1.
 WORST_CURRENT = {"tail_a": 3.854e-3, "tail_b": 2.295e-3, "tail_feedback": 0.446e-3, "correction": 0.960e-3}
 DENSITY_LIMIT = 500.0    # uA per um of strip width, the kit's modelled range
+DROP_LIMIT    = 3e-3     # V, worst tail source to the vss pin
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -598,9 +599,11 @@ if __name__ == "__main__":
     print(f"vss_drop_mv        = {drop * 1e3:.2f}    (worst tail source, {where}, to the vss pin)")
     print(f"density_ua_per_um  = {density:.1f}    ({strips})")
 
-    # No GDS is written over the limit, so that make stops here on every run
+    # No GDS is written over either limit, so that make stops here on every run
     if density > DENSITY_LIMIT:
         sys.exit(f"la_core: {density:.1f} uA/um in a load strip, over the {DENSITY_LIMIT:.0f} uA/um of the model")
+    if drop > DROP_LIMIT:
+        sys.exit(f"la_core: {drop * 1e3:.2f} mV of vss drop under a tail, over {DROP_LIMIT * 1e3:.0f} mV")
 
     library = gdstk.Library("la_core", unit=1e-6, precision=1e-9)
     library.add(gain, top)
