@@ -266,25 +266,40 @@ def run_bench():
     print(f"resistors = {len(rows)}")
 
 
+def grouped(rows):
+    """Rows of the strips that share a parent, terminals and width, as one row with their count."""
+    groups = {}
+    for name, width, current in rows:
+        path, _, terminals = name.partition(" ")
+        parent = path.rsplit(".", 1)[0] if "." in path else path
+        key = (f"{parent} {terminals}".strip(), width)
+        count, worst_current = groups.get(key, (0, 0.0))
+        groups[key] = (count + 1, max(worst_current, current))
+    return [(label, width, count, current) for (label, width), (count, current) in groups.items()]
+
+
 def run_table(folders, corners):
-    """reStructuredText table of each resistor's worst over the corners' records."""
+    """reStructuredText table of each group of strips at its worst over the corners' records."""
     merged = {}
     for folder, corner in zip(folders, corners):
-        for name, width, current in read_record(os.path.join(folder, "density.txt")):
-            if name not in merged or current > merged[name][2]:
-                merged[name] = (width, corner, current)
-    rows = sorted(merged.items(), key=lambda item: -density(item[1][2], item[1][0]))
-    widths = (max(len(name) for name in merged) + 2, 10, 10, 12, 10)
+        for label, width, count, current in grouped(read_record(os.path.join(folder, "density.txt"))):
+            key = (label, width)
+            if key not in merged or current > merged[key][2]:
+                merged[key] = (count, corner, current)
+    rows = sorted(merged.items(), key=lambda item: -density(item[1][2], item[0][1]))
+    widths = (max(len(label) for label, _ in merged) + 2, 8, 8, 9, 9, 8)
     rule = "  ".join("=" * width for width in widths)
+
+    def line(fields):
+        return "  ".join(text.ljust(width) for text, width in zip(fields, widths)).rstrip()
+
     print(rule)
-    print("  ".join(text.ljust(width) for text, width in
-                    zip(("Resistor", "Width", "Worst", "Density", "At"), widths)))
-    print("  ".join(text.ljust(width) for text, width in zip(("", "(um)", "(mA)", "(uA/um)", ""), widths)))
+    print(line(("Resistors", "Strips", "Width", "Worst", "Density", "At")))
+    print(line(("", "", "(um)", "(mA)", "(uA/um)", "")))
     print(rule)
-    for name, (width, corner, current) in rows:
-        print("  ".join(text.ljust(size) for text, size in
-                        zip((name, f"{width:g}", f"{current * 1e3:.3f}", f"{density(current, width):.0f}", corner),
-                            widths)).rstrip())
+    for (label, width), (count, corner, current) in rows:
+        print(line((label, str(count), f"{width:g}", f"{current * 1e3:.3f}",
+                    f"{density(current, width):.0f}", corner)))
     print(rule)
 
 

@@ -97,3 +97,10 @@ def test_record_read():
 def test_bad_record_refused(name):
     with pytest.raises(density.DensityError):
         density.read_record(os.path.join(CASES, name))
+
+
+def test_strips_grouped_by_parent_terminals_and_width():
+    rows = [("xbuf.xrp1 (vdd, outp)", 5.73, 1e-3), ("xbuf.xrp2 (vdd, outp)", 5.73, 2e-3),
+            ("xbuf.xrn1 (vdd, outn)", 5.73, 1.5e-3), ("xcore.x33 (vdd, outp)", 5.73, 0.5e-3)]
+    assert density.grouped(rows) == [("xbuf (vdd, outp)", 5.73, 2, 2e-3), ("xbuf (vdd, outn)", 5.73, 1, 1.5e-3),
+                                     ("xcore (vdd, outp)", 5.73, 1, 0.5e-3)]
