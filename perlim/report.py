@@ -4,6 +4,9 @@
 """Write doc/corners.rst from a sign-off run's values.csv.
 
     python3 -m perlim.report build/signoff/perlim/spec/values.csv --run "text" > doc/corners.rst
+
+With --schematic, a second table sets the minimum, typical and maximum of
+each row on the schematic beside the same on the extraction.
 """
 
 import argparse
@@ -11,6 +14,7 @@ import csv
 import os
 import re
 import sys
+import tomllib
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
@@ -89,11 +93,77 @@ def record_table(runs, figures):
     print(rule)
 
 
+def spec_rows(config):
+    """Limits of every row of a configuration and the files it includes."""
+    rows, pending = {}, [config]
+    while pending:
+        path = pending.pop()
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            sys.exit(f"report: cannot read {path}: {error}")
+        if "include" in data:
+            pending.append(data["include"])
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    if "min" in row:
+        return f">= {row['min']:g}"
+    if "max" in row:
+        return f"<= {row['max']:g}"
+    return "."
+
+
+def spread(values, name):
+    found = [values[(name, corner)] for corner in CORNERS if (name, corner) in values]
+    if not found:
+        return "."
+    typical = values.get((name, "tt"))
+    middle = f"{typical:.4g}" if typical is not None else "."
+    if len(found) == 1:
+        return middle
+    return f"{min(found):.4g} / {middle} / {max(found):.4g}"
+
+
+def cost_table(order, extracted, schematic, units, limits):
+    names = [name for name in order if any((name, corner) in extracted for corner in CORNERS)
+             and not limits.get(name, {}).get("stretch")]
+    header = ("Row", "Limit", "Schematic", "Extracted", "Unit")
+    cells = [(name, limit_text(limits.get(name, {})), spread(schematic, name), spread(extracted, name),
+              units[name]) for name in names]
+    widths = [max(len(text) for text in column) for column in zip(header, *cells)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(fields):
+        return "  ".join(text.ljust(width) for text, width in zip(fields, widths)).rstrip()
+
+    print()
+    print("The table below sets each row's minimum, typical (tt) and maximum over the")
+    print("corners on the schematic beside the same on the extraction, so that the cost")
+    print("of the layout shows. A dot marks a row that the schematic run did not make.")
+    print()
+    print(rule)
+    print(line(header))
+    print(line(("", "", "min / tt / max", "min / tt / max", "")))
+    print(rule)
+    for fields in cells:
+        print(line(fields))
+    print(rule)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="corner table of a sign-off run")
     parser.add_argument("values")
     parser.add_argument("--run", required=True, help="the run that made the values")
     parser.add_argument("--netlist", help="the netlists it simulated, where values.csv names fewer")
+    parser.add_argument("--schematic", help="values.csv of the same benches on the schematic")
+    parser.add_argument("--config", default="signoff/perlim.toml", help="configuration that holds the limits")
     parser.add_argument("--figure", action="append", default=[],
                         help="BENCH.NAME printed by a bench, tabled from the run logs beside values.csv")
     args = parser.parse_args(argv)
@@ -125,6 +195,9 @@ def main(argv=None):
     for name, found in samples.items():
         print()
         print(f"{name}: {len(found)} mismatch samples at tt, from {min(found):.4g} to {max(found):.4g} {units[name]}.")
+    if args.schematic:
+        _, schematic, _, _, _, _ = table(load(args.schematic))
+        cost_table(order, values, schematic, units, spec_rows(args.config))
     if args.figure:
         record_table(os.path.dirname(os.path.abspath(args.values)), args.figure)
 
