@@ -66,15 +66,22 @@ xf1  fcas_1   sense_p  fsrc_1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7
 xf2  fcas_2   sense_n  fsrc_2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 xf1c fgate    tap_p    fcas_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 xf2c fout     tap_n    fcas_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
-xf3  fmir_1   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xf4  fmir_2   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xf3c fgate    fgate    fmir_1 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
-xf4c fout     fgate    fmir_2 vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=24 ad=27.84 as=27.84 pd=205.92 ps=205.92
+xf3  fmir_1   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96  $ 0.4 uA/um, gm/ID near 19 (pfet ss -40 C L 0.5): 1.14 V, so fgate sits near 0.48 V at ss_cold
+xf4  fmir_2   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
+xf3c fgate    fcasc    fmir_1 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
+xf4c fout     fcasc    fmir_2 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
+
+* Cascode gate. The diode runs at about eight times the cascodes' density,
+* so the mirror bottoms keep 0.15 V to 0.2 V of Vds and equal drains. Its
+* sink hangs on vbd, which settles within 13 ns of wake, because on bias_f
+* it would slow that line and the fast OTA's start.
+xfcb fcasc    fcasc    vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58      $ 4 uA/um at ss_cold
+xfcn fcasc    vbn      vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=2.58 ps=2.58        $ a tenth of a unit, near 9 uA
 
 * Output steering. Outside fast mode the output joins the mirror diode, so
 * that no current reaches vref, which is the correction pair's reference.
 xsin fout     fast     integ vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsip fout     fastb    integ vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsip fout     fastb    integ vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xsrn fout     fastb    fgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsrp fout     fast     fgate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -95,8 +102,8 @@ xsr  integ    pd       vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * with the input
 xcp  osp      integ    corr_p vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28   $ 4.4 uA/um at balance, gm/ID near 16 (nfet tt L 0.15)
 xcn  osn      vref     corr_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
-xrcp corr_p   corr_tail vss sky130_fd_pr__res_high_po w=2.85 l=0.5                                      $ 0.2 kohm
-xrcn corr_n   corr_tail vss sky130_fd_pr__res_high_po w=2.85 l=0.5
+xrcp corr_p   corr_tail vss sky130_fd_pr__res_high_po w=5.73 l=2.25                                     $ 0.2 kohm, 168 uA/um with the whole tail at ff_hot
+xrcn corr_n   corr_tail vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xct  corr_tail vbn     vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8  $ 10 units: range above 25 mV at the pins, where 8 left the tail in triode at ss_cold
 
 * Estimated wire load, removed once drawn
