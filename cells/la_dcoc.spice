@@ -22,6 +22,11 @@ xr1n feed_n  tap_n   vss sky130_fd_pr__res_high_po w=2.85 l=86.44
 xr2n tap_n   sense_n vss sky130_fd_pr__res_high_po w=2.85 l=25.05
 xr3n sense_n vss     vss sky130_fd_pr__res_high_po w=2.85 l=235.5
 
+* Across the taps, against the 625 MHz ripple of a 1010 preamble, whose
+* average error slows the fast loop once x3 limits. 0.13 pF costs about 10
+* degrees of fast-mode margin.
+xcf  tap_p    tap_n    sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
 * ------------------------------------------------------------------------------
 * Local bias
 * ------------------------------------------------------------------------------
@@ -58,7 +63,10 @@ xn4c integ    ngate    nmir_2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 a
 * Degenerated between split tails. 52 uA slews the integrator at 5 V/us.
 * It runs in both modes, because tails switched off at fast discharged their
 * nodes into integ for 100 ns. Short tails and diode, so that the bias line
-* charges their gates within about 60 ns of wake.
+* charges their gates within about 60 ns of wake. The mirror is a
+* low-voltage cascode, whose diode sits one Vgs below vdd, where a
+* self-cascode left the diode-side input cascode in triode at sf, 1.62 V and
+* -40 C.
 xft1 fsrc_1   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ 26 uA at tt
 xft2 fsrc_2   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 xrf  fsrc_1   fsrc_2   vss sky130_fd_pr__res_high_po w=0.35 l=20.7                                       $ 20 kohm: fast crossover 14 to 20 MHz, linear over the data ripple
@@ -66,20 +74,22 @@ xf1  fcas_1   sense_p  fsrc_1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7
 xf2  fcas_2   sense_n  fsrc_2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 xf1c fgate    tap_p    fcas_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 xf2c fout     tap_n    fcas_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
-xf3  fmir_1   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96  $ 0.4 uA/um, gm/ID near 19 (pfet ss -40 C L 0.5): 1.14 V, so fgate sits near 0.48 V at ss_cold
-xf4  fmir_2   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
+xf3  fmir_1   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96  $ 0.2 uA/um, gm/ID near 16 (pfet ss -40 C L 1): 1.2 V. 96 um2 halves the fast null's spread
+xf4  fmir_2   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96
 xf3c fgate    fcasc    fmir_1 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
 xf4c fout     fcasc    fmir_2 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
 
-* Cascode gate. The diode runs at about eight times the cascodes' density,
-* so the mirror bottoms keep 0.15 V to 0.2 V of Vds and equal drains. Its
+* Cascode gate. The diode runs at 10 to 30 times the cascodes' density, so
+* the mirror bottoms keep 0.12 V to 0.2 V of Vds and see equal drains. Its
 * sink hangs on vbd, which settles within 13 ns of wake, because on bias_f
 * it would slow that line and the fast OTA's start.
 xfcb fcasc    fcasc    vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58      $ 4 uA/um at ss_cold
-xfcn fcasc    vbn      vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.15 as=0.15 pd=2.58 ps=2.58        $ a tenth of a unit, near 9 uA
+xfcn fcasc    vbn      vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58      $ a tenth of a unit, 6 to 18 uA
 
 * Output steering. Outside fast mode the output joins the mirror diode, so
 * that no current reaches vref, which is the correction pair's reference.
+* xsip is low-threshold because near 1 V at 1.62 V and -40 C a standard pair
+* passed fast mode through 0.2 Mohm, a pole near 6 MHz with fout.
 xsin fout     fast     integ vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsip fout     fastb    integ vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xsrn fout     fastb    fgate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
