@@ -123,7 +123,8 @@ records: $(RECORDS)/prbs7_lead.inc $(RECORDS)/prbs7_preamble.inc
 
 # Transients with 75 ps edges, the simulator's breakpoint failure, the duty
 # over 2 us after fast falls, the wake's settling over mismatch at ss_cold,
-# and the OTA offset against x3's limited swing
+# the OTA offset against x3's limited swing, the null of each mode, and the
+# fast-mode loop gain where its margin was lowest
 records-loop:
 	-signoff sim benches/records/records.toml breakpoint --corner tt --samples 0 --out $(RECORDS)/breakpoint
 	@set -e; for corner in tt ss_hot ss_cold; do \
@@ -136,6 +137,13 @@ records-loop:
 	signoff sim benches/records/records.toml dc_dcoc --corner ss_cold --samples 30 --schematic --out $(RECORDS)/dc_dcoc_mismatch_ss_cold
 	@set -e; for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	    signoff sim benches/records/records.toml x3_swing --corner $$corner --samples 0 --out $(RECORDS)/x3_swing_$$corner; \
+	done
+	signoff sim benches/records/records.toml dcoc_null --corner ss_cold --samples 10 --schematic --out $(RECORDS)/dcoc_null_mismatch
+	@set -e; for corner in tt ss_cold ff_hot; do \
+	    signoff sim benches/records/records.toml dcoc_null --corner $$corner --samples 0 --schematic --out $(RECORDS)/dcoc_null_$$corner; \
+	done
+	@set -e; for corner in sf_lowv_cold ss_cold; do \
+	    signoff sim benches/records/crossed.toml dcoc_fast --corner $$corner --samples 0 --schematic --out $(RECORDS)/dcoc_fast_$$corner; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -74,13 +74,13 @@ xf1  fcas_1   sense_p  fsrc_1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7
 xf2  fcas_2   sense_n  fsrc_2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 xf1c fgate    tap_p    fcas_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
 xf2c fout     tap_n    fcas_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
-xf3  fmir_1   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96  $ 0.2 uA/um, gm/ID near 16 (pfet ss -40 C L 1): 1.2 V. 96 um2 halves the fast null's spread
+xf3  fmir_1   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96  $ 0.2 uA/um, gm/ID near 19 (pfet ss -40 C L 1), 1.17 V: 96 um2 halves the fast null's spread
 xf4  fmir_2   fgate    vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=12 ad=27.84 as=27.84 pd=198.96 ps=198.96
 xf3c fgate    fcasc    fmir_1 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
 xf4c fout     fcasc    fmir_2 vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
 
-* Cascode gate. The diode runs at 10 to 30 times the cascodes' density, so
-* the mirror bottoms keep 0.12 V to 0.2 V of Vds and see equal drains. Its
+* Cascode gate. The diode runs at 10 to 20 times the cascodes' density, so
+* the mirror bottoms stay saturated and see equal drains. Its
 * sink hangs on vbd, which settles within 13 ns of wake, because on bias_f
 * it would slow that line and the fast OTA's start.
 xfcb fcasc    fcasc    vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58      $ 4 uA/um at ss_cold

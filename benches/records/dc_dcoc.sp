@@ -41,18 +41,18 @@ let x3_offset_mv = (v(xdut.a3p) - v(xdut.a3n))*1e3
 print x3_offset_mv
 
 echo "device id_ua margin_v"
-foreach dev xbr xbfd xbnd xnt xn1 xn2 xn1c xn2c xft1 xft2 xf1 xf2 xf1c xf2c xcp xcn xct
+foreach dev xbr xbfd xbnd xnt xn1 xn2 xn1c xn2c xft1 xft2 xf1 xf2 xf1c xf2c xfcn xcp xcn xct
   let id_ua = abs(@m.xdut.xdcoc.{$dev}.msky130_fd_pr__nfet_01v8[id])*1e6
   let margin = @m.xdut.xdcoc.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdcoc.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   echo "$dev $&id_ua $&margin"
 end
-foreach dev xbpd xbpf xbpn xn3 xn4 xn3c xn4c xf3 xf4 xf3c xf4c
+foreach dev xbpd xbpf xbpn xn3 xn4 xn3c xn4c xf3 xf4 xf3c xf4c xfcb
   let id_ua = abs(@m.xdut.xdcoc.{$dev}.msky130_fd_pr__pfet_01v8[id])*1e6
   let margin = abs(@m.xdut.xdcoc.{$dev}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdcoc.{$dev}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "$dev $&id_ua $&margin"
 end
 echo "node volts"
-foreach node xdut.a3p xdut.osp xdut.vref xdut.vbd xdut.xdcoc.integ xdut.xdcoc.sense_p xdut.xdcoc.tap_p xdut.xdcoc.ngate xdut.xdcoc.fgate xdut.xdcoc.fout xdut.xdcoc.corr_tail xdut.xdcoc.ntail xdut.xdcoc.fsrc_1 xdut.xdcoc.bias_p xdut.xdcoc.bias_n xdut.xdcoc.bias_f
+foreach node xdut.a3p xdut.osp xdut.vref xdut.vbd xdut.xdcoc.integ xdut.xdcoc.sense_p xdut.xdcoc.tap_p xdut.xdcoc.ngate xdut.xdcoc.fgate xdut.xdcoc.fout xdut.xdcoc.corr_tail xdut.xdcoc.ntail xdut.xdcoc.fsrc_1 xdut.xdcoc.fcasc xdut.xdcoc.bias_p xdut.xdcoc.bias_n xdut.xdcoc.bias_f
   let level = v({$node})
   echo "$node $&level"
 end

@@ -61,7 +61,6 @@ iinjn osn   0 dc 0 ac 0.5 180
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save all @m.xdcoc.xf1.msky130_fd_pr__nfet_01v8[id]
 
 op
 echo "device id_ua vds_v vdsat_v margin_v"
@@ -98,6 +97,9 @@ let crossing_hz = -1
 let margin_deg = -1
 meas ac crossing_hz when loop_db=0 fall=1
 meas ac margin_deg find loop_deg when loop_db=0 fall=1
+if crossing_hz < 0
+  echo "Error: loop gain has no crossing"
+end
 let fast_pm_deg = 180 + margin_deg
 let fast_ugf_mhz = crossing_hz/1e6
 print fast_pm_deg fast_ugf_mhz

@@ -33,7 +33,8 @@ xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
 
 * Without data the loop holds x3 at the offset of the OTA that drives the
 * integrator, with the divider's, so the difference between the modes is the
-* step that the normal loop removes after fast falls.
+* step that the normal loop removes after fast falls. The first figure is
+* carried as text, because reset starts a new plot.
 .control
 set num_threads=1
 op
