@@ -229,7 +229,7 @@ duty of every period of the 1010 at 20 mVpp and the window of the wake row:
 
 .. image:: wake.png
 
-The drawn gain-cell chain la_core, 186 um by 42.9 um, with x1 at the left,
+The drawn gain-cell chain la_core, 193.2 um by 68.9 um, with x1 at the left,
 drawn by layout/plot.py from the layout that ``make build`` writes:
 
 .. image:: la_core_layout.png

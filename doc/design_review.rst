@@ -12,8 +12,9 @@ perlim design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and reported only faults that they could
 show. A second reading of the plan added cases R1 to R4, a second review of
-the drawn core, the sequencer and the model added findings 11 to 17, and the
-crossed corners added cases C1 to C3. The table below gives
+the drawn core, the sequencer and the model added findings 11 to 17, a third
+review of the 2.5 Gb/s setting and the drawn blocks added findings 18 to 24,
+and the crossed corners added cases C1 to C3. The table below gives
 each failing case, its severity, the fix and the run that covers it. A run
 named as covering a case is a bench of signoff/perlim.toml unless it says
 otherwise, and doc/design_notes.rst holds the recorded runs.
@@ -206,6 +207,71 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - The own row burst_ddj at tt, ss_cold and ss_hot (0.105 UI or less).
        The handover record shows a slow drift of 0.5 % to 0.9 % of duty over
        the microsecond after fast falls, which stands in signoff/pending.
+   * - 18
+     - The buffer's loads carried 1.09 mA/um with a fully switched pair, a
+       limiting cell's stage A load 0.58 mA/um and the termination 0.52 mA/um
+       at 1.2 Vpp, past the 500 uA/um to which the kit models res_high_po.
+     - serious
+     - Every load is a set of parallel 5.73 um strips: four a side for stage
+       A, two for stage B, twelve for the buffer, six for the termination,
+       @@DCOC@@. la_core was redrawn with the new loads and prints its worst
+       density beside its rail drop.
+     - The density record at the five corners (design notes, section 1.7),
+       la_core.py's printed density at every build, and every row of the
+       sign-off on the widened resistors.
+   * - 19
+     - Small data after a wake at 2.5 Gb/s have no row, and the residual,
+       the drift and the data's own DDJ add past 0.15 UI.
+     - serious
+     - An own burst row in the faster setting at tt, ss_cold and ss_hot, with
+       a budget of 1.1 % of duty for residual and drift together. Not built
+       yet: it comes with the 2.5 Gb/s setting, which stands in
+       signoff/pending.
+     - burst_2g5, once built, and a mismatch record of it at ss_cold.
+   * - 20
+     - The fast loop's three unmet budgets (settling within fast mode, drift
+       after it, margin at sf, 1.62 V, -40 C) have three causes, which one
+       remedy does not reach.
+     - serious
+     - @@FIX20@@
+     - The fast-loop analysis at sf, 1.62 V, -40 C (design notes, section
+       @@SEC@@), the wake_settle mismatch record at ss_cold, the handover
+       record at tt and ss_cold and dcoc_loop in the crossed-corner record.
+   * - 21
+     - If the analog rate pin followed the synchroniser, ready would stay high
+       for a clock while vbr moves, and a change on the last edge of the count
+       would pulse ready.
+     - moderate
+     - The rate pin comes from a gated register that takes the change on the
+       edge that clears ready and raises fast, and a change at the end of the
+       count restarts it. Not built yet: it comes with the 2.5 Gb/s setting.
+     - seq_bench, once it covers rate.
+   * - 22
+     - The faster setting's runs would take the sign-off to 165 to 210
+       CPU-minutes, twice the plan's estimate.
+     - serious
+     - The 2.5 Gb/s burst run gives that setting's wake figure, rate_change
+       runs at ss_cold in CI and at tt as a record, and each landing records
+       the wall and CPU time of its sign-off. The 2.5 Gb/s runs are not built
+       yet.
+     - The sign-off times in the README, recorded at each landing.
+   * - 23
+     - A termination row on bandwidth cannot see the termination, and a
+       buffer bench driven from a source in place of x3 would put an ideal
+       source in place of an analog block.
+     - moderate
+     - The locked rows of the drawn blocks hold the termination to its input
+       impedance at 1.25 GHz and the buffer to the eye of PRBS7 at 5 mVpp on
+       the whole macro. Not built yet: the blocks are not drawn, and the rows
+       stand in signoff/pending.
+     - termination_impedance and buffer_swing, once the blocks are drawn.
+   * - 24
+     - Model parameters fitted in the 1.25 Gb/s setting would miss the
+       faster setting's bandwidth by 17 %.
+     - moderate
+     - The model bench fits each setting from its own block runs. Not built
+       yet: it comes with the 2.5 Gb/s setting.
+     - model_agreement_2g5, once built.
    * - S1
      - A plain transient of the macro with 75 ps data edges stopped with
        "timestep too small" at a data breakpoint.

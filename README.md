@@ -38,9 +38,9 @@ is doc/datasheet.rst.
 
 ![Layout of la_core](doc/la_core_layout.png)
 
-la_core, 186 um by 42.9 um, with x1 at the left and x3 at the right, drawn by
+la_core, 193.2 um by 68.9 um, with x1 at the left and x3 at the right, drawn by
 layout/plot.py from the GDS that ``make build`` writes. Its vss rail must be
-joined at its middle, where the label is (1.27 mV of worst tail drop there).
+joined at its middle, where the label is (1.33 mV of worst tail drop there).
 
 ## Results
 
