@@ -5,8 +5,8 @@
 .subckt la_term inp inn vcm vss
 
 * Terminations
-* Six 300 ohm strips a side. At 1.2 Vpp a side carries 0.3 V, 7 mA with the low
-* resistors, so 204 uA/um of strip width.
+* Six 300 ohm strips a side. At 1.2 Vpp a side carries 0.3 V, 7.3 mA with the
+* low resistors at ff_cold, so 212 uA/um of strip width.
 xrp1 inp vcm vss sky130_fd_pr__res_high_po w=5.73 l=4.0
 xrp2 inp vcm vss sky130_fd_pr__res_high_po w=5.73 l=4.0
 xrp3 inp vcm vss sky130_fd_pr__res_high_po w=5.73 l=4.0
