@@ -45,7 +45,7 @@ joined at its middle, where the label is (1.33 mV of worst tail drop there).
 ## Results
 
 Both configurations sign off. The signoff run of signoff/perlim.toml at
-commit aba94ce ends in SIGNOFF PASS with 26 of 26 rows met at the five
+commit 2619dab ends in SIGNOFF PASS with 26 of 26 rows met at the five
 corners of the locked limits and in the mismatch samples, and all three of
 its planted faults caught. The signoff run of signoff/perlim_core.toml at the
 same commit ends in SIGNOFF PASS with DRC, LVS, the bandwidth row and its
@@ -53,41 +53,45 @@ layout fault. The table gives the worst figure over the corners.
 "Extracted" means la_core's extraction with the other blocks on their
 schematics and la_wake co-simulated, "model" the chain model fitted in the
 same run, "logic" la_wake in Icarus or routed, and "drawn core" la_core alone
-(doc/corners.rst has every corner).
+(doc/corners.rst has every corner, and the schematic beside the extraction).
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
 | Gain at 100 MHz | ≥ 40 dB | 47.5 dB | ff_hot | extracted |
-| −3 dB bandwidth | ≥ 625 MHz (stretch 800) | 1234 MHz | ss_hot | extracted |
-| Input noise, 1 MHz to 1 GHz | ≤ 200 µVrms | 98.2 µVrms | ss_hot | extracted |
-| Eye, PRBS7 at 5 mVpp | ≥ 400 mVpp | 558 mVpp | ss_cold | extracted |
-| DDJ, PRBS7 at 5 mVpp | ≤ 0.15 UI | 0.020 UI | ss_hot | extracted |
-| Eye, PRBS7 at 1.2 Vpp | ≥ 400 mVpp | 557 mVpp | ss_cold | extracted |
+| −3 dB bandwidth | ≥ 625 MHz (stretch 800) | 1210 MHz | ss_hot | extracted |
+| Input noise, 1 MHz to 1 GHz | ≤ 200 µVrms | 98.5 µVrms | ss_hot | extracted |
+| Eye, PRBS7 at 5 mVpp | ≥ 400 mVpp | 552 mVpp | ss_cold | extracted |
+| DDJ, PRBS7 at 5 mVpp | ≤ 0.15 UI | 0.019 UI | ss_hot | extracted |
+| Eye, PRBS7 at 1.2 Vpp | ≥ 400 mVpp | 551 mVpp | ss_cold | extracted |
 | DDJ, PRBS7 at 1.2 Vpp | ≤ 0.15 UI | 0.019 UI | ss_hot | extracted |
 | Bit errors, PRBS7 at 5 mVpp | 0 | 0 | all | extracted |
 | Wake, 1010 at 20 mVpp, sequencer co-simulated | ≤ 500 ns | 173.5 ns | ss_cold | extracted |
-| DDJ with mismatch, 10 samples | ≤ 0.15 UI | 0.022 UI | tt | extracted |
-| Wake with mismatch, 5 samples | ≤ 500 ns | 159.1 ns | tt | extracted |
-| Wake with 20 mV at the pins (own row) | ≤ 500 ns | 197.5 ns | ss_cold | extracted |
-| DDJ of small data after ready (own row) | ≤ 0.15 UI | 0.066 UI | ss_cold | extracted |
-| Gain-cell peaking, x2 in la_core | ≤ 1 dB | 0.42 dB | ss_cold | extracted |
-| Offset loop phase margin, normal | ≥ 60° | 70.4° | ff_cold | extracted |
-| Offset loop phase margin, fast | ≥ 45° | 58.1° | ss_cold | extracted |
+| DDJ with mismatch, 10 samples | ≤ 0.15 UI | 0.024 UI | tt | extracted |
+| Wake with mismatch, 5 samples | ≤ 500 ns | 165.5 ns | tt | extracted |
+| Wake with 20 mV at the pins (own row) | ≤ 500 ns | 176.7 ns | ss_cold | extracted |
+| DDJ of small data after ready (own row) | ≤ 0.15 UI | 0.052 UI | ss_cold | extracted |
+| Gain-cell peaking, x2 in la_core | ≤ 1 dB | 0.45 dB | ss_cold | extracted |
+| Offset loop phase margin, normal | ≥ 60° | 70.3° | ff_cold | extracted |
+| Offset loop phase margin, fast | ≥ 45° | 51.5° | ff_cold | extracted |
 | Enabled power, tt | ≤ 65 mW | 55.2 mW | tt | extracted |
-| Power-down current with clk running, tt | ≤ 10 µA | 4.04 µA | tt | extracted, la_wake's gates included |
-| Sensitivity at BER 1e-12 | ≤ 4 mVpp (stretch 2) | 1.93 mVpp | ss_hot | model |
-| Model bandwidth error | ≤ 10 % | 0.55 % | ss_cold | model |
+| Power-down current with clk running, tt | ≤ 10 µA | 4.03 µA | tt | extracted, la_wake's gates included |
+| Sensitivity at BER 1e-12 | ≤ 4 mVpp (stretch 2) | 1.91 mVpp | ss_hot | model |
+| Model bandwidth error | ≤ 10 % | 0.46 % | ss_cold | model |
 | Sequencer testbench failures, unknown outputs | 0, 0 | 0, 0 | | logic |
 | Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | 2.19 ns, 0.155 ns | slow, fast | logic |
 | Sequencer routing and antenna violations | 0 | 0 | | logic |
-| Bandwidth of la_core alone | ≥ 625 MHz | 1343 MHz | ss_hot | drawn core |
+| Bandwidth of la_core alone | ≥ 625 MHz | 1316 MHz | ss_hot | drawn core |
 | DRC (Magic, KLayout) and LVS of la_core | clean, match | clean, match | | drawn core |
 
-signoff/pending, which CI prints, holds three budgets of the design plan that
-are not met, with their analysis: the loop's settling margin to the end of
-fast mode at ss_cold with mismatch, the slow drift of the duty after fast
-falls, and the fast-mode phase margin at one crossed corner (sf, 1.62 V,
--40 C). doc/design_notes.rst records them and the other recorded runs.
+Every res_high_po of the macro is a set of parallel strips that carries at
+most 219 µA per µm of width in the density record (`make density`), a wake
+into a 1010 at 1.2 Vpp at the five corners, against the 500 µA/µm to which
+the kit models the resistor. signoff/pending, which CI prints, holds two
+budgets of the design plan that are not met, with their analysis and
+attempts (the loop's settling margin to the end of fast mode at ss_cold with
+mismatch, and the slow drift of the duty after fast falls), the locked rows
+of the drawn blocks, the four blocks not drawn yet and the 2.5 Gb/s setting.
+doc/design_notes.rst records them and the other recorded runs.
 
 ## Commands
 
@@ -109,17 +113,19 @@ co-simulation (build/wake/la_wake_cosim.vvp) and synthesises it with Yosys
 into sky130_fd_sc_hd cells, written as SPICE by flow/netlist_spice.py
 (build/wake/la_wake.spice). CI runs .ci/run, which installs the system
 packages and then runs the test command. The signoff run of
-signoff/perlim.toml at commit aba94ce took 14.5 minutes of wall time and
-88 minutes of CPU time on 8 cores, and signoff/perlim_core.toml 12 seconds.
-The whole of .ci/run on a fresh clone of commit 5656cc5, with an empty HOME,
-took 17 minutes of wall time on the same machine, against the 30 minutes
-that CI aims at.
+signoff/perlim.toml at commit 2619dab took 19.4 minutes of wall time and
+106 minutes of CPU time on 8 cores, while record runs took three of the
+cores, and signoff/perlim_core.toml about 30 seconds. The whole of .ci/run
+on a fresh clone of commit 5656cc5, with an empty HOME, took 17 minutes of
+wall time on the same machine, against the 30 minutes that CI aims at.
 
 Longer runs are make targets, outside CI, whose results are in
 doc/design_notes.rst: `make records` (PRBS after a preamble, the wake with
 larger offsets, the la_dcoc operating point, the correction range),
 `make records-loop` (75 ps edges, the hand-over, the wake's settling over
-mismatch, the OTA offset against x3's swing), `make crossed` (nine crossed
+mismatch, the OTA offset against x3's swing, the loop's nulls without data
+and its fast mode at sf, 1.62 V, -40 C), `make density` (the worst current
+of every poly resistor at the five corners), `make crossed` (nine crossed
 corners) and `make model-wake` (the chain model's wake beside a wake bench
 run). `make plots` draws the datasheet curves from the last sign-off run, and
 `$PYTHON_EXE layout/plot.py` redraws doc/la_core_layout.png.
@@ -148,7 +154,7 @@ signoff/pending, which CI prints.
 | flow | The OpenROAD flow settings and script of la_wake, and netlist_spice.py for its gate netlist in SPICE |
 | layout | la_core.py, the gdstk layout of la_core, merge.py for its extraction, plot.py for the picture |
 | benches | ngspice decks, one bench a file, sequencer.inc for the co-simulated la_wake, the generated PRBS7 sources, model/ for the chain model's decks, and records/ for the record runs |
-| perlim | measure.py, stimulus.py, model.py (the chain model), gmid.py with the gm/ID tables, report.py for doc/corners.rst, crossed.py for the crossed-corner table and plots.py for the datasheet curves |
+| perlim | measure.py, stimulus.py, model.py (the chain model), gmid.py with the gm/ID tables, report.py for doc/corners.rst, crossed.py for the crossed-corner table, density.py for the resistor density record and plots.py for the datasheet curves |
 | signoff | perlim.toml and perlim_core.toml, the locked limits, the pending list |
 | tests | pytest, tests/cases for own inputs, tests/faults for planted faults |
 | doc | Datasheet and its curves, design review table, design notes, the corner table and the layout picture |
