@@ -99,7 +99,7 @@ Clock clk                      125 MHz, 100 ps edges
 
 The table below holds every row of the specification and the project's own
 rows, each with its limit and its worst figure over the five corners. Run A
-is the signoff run of signoff/perlim.toml at commit aba94ce (SIGNOFF PASS),
+is the signoff run of signoff/perlim.toml at commit 2619dab (SIGNOFF PASS),
 which simulates the extraction of la_core with the schematics of the other
 blocks and la_wake co-simulated in Icarus. Run B is the signoff run of
 signoff/perlim_core.toml at the same commit (SIGNOFF PASS), on la_core alone.
@@ -111,33 +111,33 @@ its routed layout. doc/corners.rst gives every corner.
 Parameter                                   Limit          Worst       At           Source      Run
 ==========================================  =============  ==========  ===========  ==========  =====
 Gain at 100 MHz                             >= 40 dB       47.5 dB     ff_hot       extracted   A
--3 dB bandwidth                             >= 625 MHz     1234 MHz    ss_hot       extracted   A
--3 dB bandwidth, stretch                    >= 800 MHz     1234 MHz    ss_hot       extracted   A
-Input noise, 1 MHz to 1 GHz                 <= 200 uVrms   98.2 uVrms  ss_hot       extracted   A
-Eye, PRBS7 at 5 mVpp                        >= 400 mVpp    558 mVpp    ss_cold      extracted   A
-DDJ, PRBS7 at 5 mVpp                        <= 0.15 UI     0.020 UI    ss_hot       extracted   A
-Eye, PRBS7 at 1.2 Vpp                       >= 400 mVpp    557 mVpp    ss_cold      extracted   A
+-3 dB bandwidth                             >= 625 MHz     1210 MHz    ss_hot       extracted   A
+-3 dB bandwidth, stretch                    >= 800 MHz     1210 MHz    ss_hot       extracted   A
+Input noise, 1 MHz to 1 GHz                 <= 200 uVrms   98.5 uVrms  ss_hot       extracted   A
+Eye, PRBS7 at 5 mVpp                        >= 400 mVpp    552 mVpp    ss_cold      extracted   A
+DDJ, PRBS7 at 5 mVpp                        <= 0.15 UI     0.019 UI    ss_hot       extracted   A
+Eye, PRBS7 at 1.2 Vpp                       >= 400 mVpp    551 mVpp    ss_cold      extracted   A
 DDJ, PRBS7 at 1.2 Vpp                       <= 0.15 UI     0.019 UI    ss_hot       extracted   A
 Bit errors, PRBS7 at 5 mVpp                 0              0           all          extracted   A
 Wake, en to duty within 45 % to 55 %        <= 500 ns      173.5 ns    ss_cold      extracted   A
-DDJ with mismatch, 10 samples               <= 0.15 UI     0.022 UI    tt           extracted   A
-Wake with mismatch, 5 samples               <= 500 ns      159.1 ns    tt           extracted   A
-Wake, 20 mV at the pins (own row)           <= 500 ns      197.5 ns    ss_cold      extracted   A
-DDJ of data after ready (own row)           <= 0.15 UI     0.066 UI    ss_cold      extracted   A
-Gain-cell peaking, x2 in la_core            <= 1 dB        0.42 dB     ss_cold      extracted   A
-Offset loop phase margin, normal            >= 60 deg      70.4 deg    ff_cold      extracted   A
-Offset loop phase margin, fast              >= 45 deg      58.1 deg    ss_cold      extracted   A
+DDJ with mismatch, 10 samples               <= 0.15 UI     0.024 UI    tt           extracted   A
+Wake with mismatch, 5 samples               <= 500 ns      165.5 ns    tt           extracted   A
+Wake, 20 mV at the pins (own row)           <= 500 ns      176.7 ns    ss_cold      extracted   A
+DDJ of data after ready (own row)           <= 0.15 UI     0.052 UI    ss_cold      extracted   A
+Gain-cell peaking, x2 in la_core            <= 1 dB        0.45 dB     ss_cold      extracted   A
+Offset loop phase margin, normal            >= 60 deg      70.3 deg    ff_cold      extracted   A
+Offset loop phase margin, fast              >= 45 deg      51.5 deg    ff_cold      extracted   A
 Enabled power                               <= 65 mW       55.2 mW     tt           extracted   A
-Power-down current, vdd and iref            <= 10 uA       4.04 uA     tt           extracted   A
-Sensitivity at BER 1e-12                    <= 4 mVpp      1.93 mVpp   ss_hot       model       A
-Sensitivity, stretch                        <= 2 mVpp      1.93 mVpp   ss_hot       model       A
-Model bandwidth error                       <= 10 %        0.55 %      ss_cold      model       A
+Power-down current, vdd and iref            <= 10 uA       4.03 uA     tt           extracted   A
+Sensitivity at BER 1e-12                    <= 4 mVpp      1.91 mVpp   ss_hot       model       A
+Sensitivity, stretch                        <= 2 mVpp      1.91 mVpp   ss_hot       model       A
+Model bandwidth error                       <= 10 %        0.46 %      ss_cold      model       A
 Sequencer testbench mismatches              0              0                        logic       A
 Sequencer unknown outputs after reset       0              0                        logic       A
 Sequencer setup slack, slow and fast        >= 0 ns        2.19 ns                  logic       A
 Sequencer hold slack, slow and fast         >= 0 ns        0.155 ns                 logic       A
 Sequencer routing and antenna violations    0              0                        logic       A
-Bandwidth of la_core alone                  >= 625 MHz     1343 MHz    ss_hot       extracted   B
+Bandwidth of la_core alone                  >= 625 MHz     1316 MHz    ss_hot       extracted   B
 DRC (Magic, KLayout) and LVS of la_core     clean, match   clean       .            layout      B
 ==========================================  =============  ==========  ===========  ==========  =====
 
@@ -148,8 +148,8 @@ noise from .noise and the eye from the model's PRBS7 run. The wake rows use a
 or 40 mV for the own row, in both signs, and the own DDJ row measures PRBS7 at
 5 mVpp from the eighth bit after ready rises, after a wake into a 1010
 preamble at 20 mVpp with 20 mV at the pins. Typical figures at tt in run A
-are 49.6 dB of gain, 1506 MHz of bandwidth, 83.5 uVrms of input noise,
-686 mVpp of eye at 5 mVpp and 149.5 ns of wake.
+are 49.6 dB of gain, 1471 MHz of bandwidth, 83.7 uVrms of input noise,
+681 mVpp of eye at 5 mVpp and 152.7 ns of wake.
 
 5. Sequencer timing
 ===================
@@ -177,7 +177,7 @@ Bias settled after pd falls         10.8 ns to 13.5 ns      run A
 
 Data that follow a wake must keep a balanced pattern, such as the 1010
 preamble of the wake row, until ready rises, because the fast loop crosses
-over at 15 MHz to 25 MHz and would follow unbalanced data. The counter and
+over at 13 MHz to 19 MHz and would follow unbalanced data. The counter and
 output registers are clocked through a latch-based clock gate that closes
 once pd is set, so only the two synchroniser flip-flops see clk in sleep.
 
@@ -200,7 +200,7 @@ below at tt over ten clock periods from 72 ns after pd rises.
 ==================================  =========
 Figure                              tt
 ==================================  =========
-vdd and iref together (ipd_ua)      4.04 uA
+vdd and iref together (ipd_ua)      4.03 uA
 la_wake's share                     3.14 uA
 Enabled power (pon_mw)              55.2 mW
 ==================================  =========
