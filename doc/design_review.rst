@@ -190,11 +190,12 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - moderate
      - Settled means a duty within 49 % to 51 %. N_FAST went from 40 to 52,
        so fast falls 440 ns after en and ready still rises within 500 ns.
-       Not met: without mismatch the positive offset settles at 404 ns at
-       ss_cold, and with mismatch most samples settle on a duty outside the
-       window. The budget stands in signoff/pending.
+       Not met: without mismatch the positive offset settled at 404 ns at
+       ss_cold with the first fast OTA and settles at 302 ns with the mended
+       one (finding 20), but with mismatch six of ten samples still settle
+       late. The budget stands in signoff/pending.
      - The wake_settle record at ss_cold with N_FAST = 52 (design notes,
-       section 3.7), where eight of ten samples still miss.
+       section 3.7).
    * - 17
      - Small data after a wake at ss_cold read 0.18 UI of DDJ, from the
        residual that the fast loop left and a step at the hand-over.
@@ -205,7 +206,7 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        vref moved the correction pair's reference and stepped the offset by
        about 1 mV within 50 ns of fast falling.
      - The own row burst_ddj at tt, ss_cold and ss_hot (0.105 UI or less).
-       The handover record shows a slow drift of 0.5 % to 0.9 % of duty over
+       The handover record shows a slow drift of 0.7 % to 1.1 % of duty over
        the microsecond after fast falls, which stands in signoff/pending.
    * - 18
      - The buffer's loads carried 1.09 mA/um with a fully switched pair, a
@@ -214,7 +215,8 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - serious
      - Every load is a set of parallel 5.73 um strips: four a side for stage
        A, two for stage B, twelve for the buffer, six for the termination,
-       @@DCOC@@. la_core was redrawn with the new loads and prints its worst
+       and one 5.73 um strip a side for the correction pair's
+       degeneration. la_core was redrawn with the new loads and prints its worst
        density beside its rail drop.
      - The density record at the five corners (design notes, section 1.7),
        la_core.py's printed density at every build, and every row of the
@@ -233,9 +235,19 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        after it, margin at sf, 1.62 V, -40 C) have three causes, which one
        remedy does not reach.
      - serious
-     - @@FIX20@@
+     - The margin was lost in the fast OTA's output switch, whose PMOS near
+       threshold passed fast mode through 0.2 Mohm (a pole near 6 MHz), and
+       in its self-cascoded mirror, which left a cascode in triode. A
+       low-threshold switch and a low-voltage cascode mirror give 48.9
+       degrees or more at every crossing, and cut the fast OTA's own offset
+       from 5.8 mV to 1.6 mV at x3 and its mismatch spread by half. Not met:
+       six of ten samples still settle late at ss_cold, and the duty still
+       drifts by 1.1 % at tt after fast falls, from the normal loop's own
+       equilibrium with data. One input pair for both modes removed the
+       drift but stepped the duty by 4 % at the hand-over. Both budgets stand
+       in signoff/pending with their attempts.
      - The fast-loop analysis at sf, 1.62 V, -40 C (design notes, section
-       @@SEC@@), the wake_settle mismatch record at ss_cold, the handover
+       3.9), the wake_settle mismatch record at ss_cold, the handover
        record at tt and ss_cold and dcoc_loop in the crossed-corner record.
    * - 21
      - If the analog rate pin followed the synchroniser, ready would stay high
@@ -293,9 +305,11 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        because the PMOS mirror of the fast OTA leaves its diode-side cascode
        in triode.
      - moderate
-     - Not mended. A low-threshold mirror gave 57 degrees but cut the fast
-       loop's DC gain to 49 dB and raised the burst DDJ at ss_cold to 0.33 UI.
-       The case stands in signoff/pending with its wake and burst runs.
+     - A low-threshold mirror gave 57 degrees but cut the fast loop's DC
+       gain to 49 dB and raised the burst DDJ at ss_cold to 0.33 UI, so it
+       was not kept. The cause was the output switch (finding 20), and with
+       a low-threshold switch and a low-voltage cascode mirror the margin
+       there is 54.4 degrees.
      - dcoc_loop, wake and burst in the crossed-corner record.
    * - C3
      - sf at 1.62 V and -40 C: x3 keeps 0.32 mV at zero offset, over the

@@ -131,7 +131,7 @@ def spread(values, name):
     return f"{min(found):.4g} / {middle} / {max(found):.4g}"
 
 
-def cost_table(order, extracted, schematic, units, limits):
+def cost_table(order, extracted, schematic, units, limits, source):
     names = [name for name in order if any((name, corner) in extracted for corner in CORNERS)
              and not limits.get(name, {}).get("stretch")]
     header = ("Row", "Limit", "Schematic", "Extracted", "Unit")
@@ -146,7 +146,8 @@ def cost_table(order, extracted, schematic, units, limits):
     print()
     print("The table below sets each row's minimum, typical (tt) and maximum over the")
     print("corners on the schematic beside the same on the extraction, so that the cost")
-    print("of the layout shows. A dot marks a row that the schematic run did not make.")
+    print(f"of the layout shows. The schematic figures come from {source}.")
+    print("A dot marks a row that the schematic run did not make.")
     print()
     print(rule)
     print(line(header))
@@ -163,6 +164,8 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="the run that made the values")
     parser.add_argument("--netlist", help="the netlists it simulated, where values.csv names fewer")
     parser.add_argument("--schematic", help="values.csv of the same benches on the schematic")
+    parser.add_argument("--schematic-run", default="a run of the same benches on the schematic",
+                        help="the run that made the schematic values")
     parser.add_argument("--config", default="signoff/perlim.toml", help="configuration that holds the limits")
     parser.add_argument("--figure", action="append", default=[],
                         help="BENCH.NAME printed by a bench, tabled from the run logs beside values.csv")
@@ -197,7 +200,7 @@ def main(argv=None):
         print(f"{name}: {len(found)} mismatch samples at tt, from {min(found):.4g} to {max(found):.4g} {units[name]}.")
     if args.schematic:
         _, schematic, _, _, _, _ = table(load(args.schematic))
-        cost_table(order, values, schematic, units, spec_rows(args.config))
+        cost_table(order, values, schematic, units, spec_rows(args.config), args.schematic_run)
     if args.figure:
         record_table(os.path.dirname(os.path.abspath(args.values)), args.figure)
 
