@@ -151,6 +151,11 @@ preamble at 20 mVpp with 20 mV at the pins. Typical figures at tt in run A
 are 49.6 dB of gain, 1471 MHz of bandwidth, 83.7 uVrms of input noise,
 681 mVpp of eye at 5 mVpp and 152.7 ns of wake.
 
+Every res_high_po of the macro is a set of parallel strips. Through a wake
+into a 1010 at 1.2 Vpp at the five corners the highest current density in
+any strip is 219 uA/um (density record of commit fe2e80f, ``make density``),
+within the 500 uA/um over which the kit models the resistor.
+
 5. Sequencer timing
 ===================
 
@@ -239,22 +244,21 @@ drawn by layout/plot.py from the layout that ``make build`` writes:
 
 Every row of the specification is met at the five corners. The items below
 are budgets of the design plan that are not met, and they stand in
-signoff/pending with their analysis.
+signoff/pending with their analysis and attempts, beside the blocks not drawn
+yet and the 2.5 Gb/s setting.
 
 =======================  ====================================================
 Item                     State
 =======================  ====================================================
 Settling margin to the   At ss_cold with 20 mV at the pins the loop should
 end of fast mode         hold a duty within 49 % to 51 % by 352 ns after en.
-                         The positive offset takes 404 ns without mismatch,
-                         eight of ten mismatch samples miss it, and the duty
-                         when fast falls spreads from 48.7 % to 51.7 %.
-Drift after fast mode    The duty of a 1010 moves by 0.5 % to 0.9 % over the
-                         microsecond after fast falls, most likely from the
-                         fast OTA's systematic offset of up to 5.8 mV at x3.
-Fast-mode margin at sf,  22.4 degrees against 45 at a crossed corner outside
-1.62 V, -40 C            the five of the sign-off. The wake (181 ns) and the
-                         DDJ after a wake (0.120 UI) held there in the
-                         crossed-corner record of commit e109141, whose
-                         benches drove pd and fast.
+                         Without mismatch the positive offset takes 302 ns.
+                         Over ten mismatch samples four settle in time in
+                         both signs, and the duty when fast falls spreads
+                         from 48.8 % to 51.6 %, because the fast loop
+                         settles on its own mismatch offset.
+Drift after fast mode    The duty of a 1010 moves by 0.7 % to 1.1 % over the
+                         microsecond after fast falls, most likely because
+                         the normal loop settles on another null than the
+                         fast one when data are present.
 =======================  ====================================================
