@@ -6,9 +6,10 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
+
+from perlim import model
 
 # The kit models res_high_po up to 500 uA per um of width, 100 uA/um preferred.
 LIMIT_UA_PER_UM  = 500.0
@@ -16,9 +17,7 @@ TARGET_UA_PER_UM = 250.0
 
 RESISTOR = re.compile(r"sky130_fd_pr__res_high_po(?:_(\d+)p(\d+))?$", re.IGNORECASE)
 PEAK = re.compile(r"^\s*peak_(\d+)\s*=\s*(\S+)\s*$")
-SPICE_FAIL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 MACROS = ("xpos", "xneg")
-RUN_SECONDS = 1800
 
 
 class DensityError(Exception):
@@ -242,19 +241,12 @@ def run_bench():
     with open(path, "w", encoding="ascii") as handle:
         handle.write(deck)
 
-    log = os.path.join(folder, "density_run.log")
     try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=RUN_SECONDS)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise DensityError(f"density_run.sp: {error}") from None
-    with open(log, encoding="ascii", errors="replace") as handle:
+        model.simulate(path, folder)
+    except model.ModelError as error:
+        raise DensityError(str(error)) from None
+    with open(os.path.join(folder, "density_run.log"), encoding="ascii", errors="replace") as handle:
         text = handle.read()
-    failed = [line for line in text.splitlines() if SPICE_FAIL.search(line)]
-    if result.returncode != 0 or failed:
-        reason = failed[0].strip() if failed else f"exit status {result.returncode}"
-        raise DensityError(f"density_run.sp: {reason} (log {log})")
 
     rows = by_resistor(found, read_peaks(text, len(found)))
     write_record(os.path.join(folder, "density.txt"), rows)
