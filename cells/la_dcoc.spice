@@ -69,7 +69,7 @@ xn4c integ    ngate    nmir_2 vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 a
 * -40 C.
 xft1 fsrc_1   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ 26 uA at tt
 xft2 fsrc_2   bias_f   vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xrf  fsrc_1   fsrc_2   vss sky130_fd_pr__res_high_po w=0.35 l=20.7                                       $ 20 kohm: fast crossover 14 to 20 MHz, linear over the data ripple
+xrf  fsrc_1   fsrc_2   vss sky130_fd_pr__res_high_po w=0.35 l=20.7                                       $ 20 kohm: fast crossover 13 to 19 MHz, linear over the data ripple
 xf1  fcas_1   sense_p  fsrc_1 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 xf2  fcas_2   sense_n  fsrc_2 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 xf1c fgate    tap_p    fcas_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96
