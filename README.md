@@ -116,8 +116,9 @@ packages and then runs the test command. The signoff run of
 signoff/perlim.toml at commit 2619dab took 19.4 minutes of wall time and
 106 minutes of CPU time on 8 cores, while record runs took three of the
 cores, and signoff/perlim_core.toml about 30 seconds. The whole of .ci/run
-on a fresh clone of commit 5656cc5, with an empty HOME, took 17 minutes of
-wall time on the same machine, against the 30 minutes that CI aims at.
+on a fresh clone of commit f080503, with an empty HOME, took 20 minutes of
+wall time and 122 minutes of CPU time on the same machine, against the
+30 minutes that CI aims at.
 
 Longer runs are make targets, outside CI, whose results are in
 doc/design_notes.rst: `make records` (PRBS after a preamble, the wake with
