@@ -11,6 +11,10 @@
 .param offset_open=40m amp_open=10m
 .param cm_hold={vdd - 0.44}
 
+* Step limit a third of the 150 ps data edges of burst_prbs7.inc
+.param edge=150p edge_steps=3
+.csparam tmax={edge/edge_steps}
+
 * ------------------------------------------------------------------------------
 * Supplies and reference current
 * ------------------------------------------------------------------------------
@@ -72,14 +76,15 @@ xneg inpn innn vcmn outpn outnn irefn pd fast vdd 0 perlim
 * Measurements
 * ------------------------------------------------------------------------------
 
-* A 6 ps step limit gave the same figures as 3 ps, to 0.0001 UI, at ss_cold.
+* Halving the step limit at ss_cold moved the DDJ by 0.0002 UI and the eye by
+* 0.2 mV. The run ends with the 127th bit after ready.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outpp outnp outpn outnn ready vdd
 
-tran 6p 576n 0 6p
+tran $&tmax 576n 0 $&tmax
 
 let vd = v(outpp) - v(outnp)
 wrdata burst_pos.dat vd

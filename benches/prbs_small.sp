@@ -8,6 +8,11 @@
 
 .param amp=5m
 
+* Step limit a third of the 150 ps edges of prbs7.inc. Halving it at ss_hot
+* moved the DDJ by under 0.0004 UI, the eye by under 0.2 mV and no bit.
+.param edge=150p edge_steps=3
+.csparam tmax={edge/edge_steps}
+
 * ------------------------------------------------------------------------------
 * Supplies and reference current
 * ------------------------------------------------------------------------------
@@ -57,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save outp outn
-tran 2p 124n
+tran $&tmax 124n 0 $&tmax
 let vd = v(outp) - v(outn)
 wrdata prbs.dat vd
 .endc
