@@ -46,13 +46,15 @@ xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
 
 .control
 set num_threads=1
-save vdd#branch vcm inp inn outp outn
+save vdd#branch vcm iref inp inn outp outn
 
-* Operating point
+* Operating point, with the iref pin's voltage that a reference source must
+* allow for
 op
 let idd_ma = -i(vdd) * 1e3
 let vcm_v = v(vcm)
-print idd_ma vcm_v
+let iref_v = v(iref)
+print idd_ma vcm_v iref_v
 
 * Gain and bandwidth
 ac dec 50 1meg 10g
