@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 CONFIG  := signoff/perlim.toml
 CONFIGS := signoff/perlim_core.toml signoff/perlim.toml
-BENCHES := ac prbs_small prbs_large wake burst power gain_loop dcoc_loop seq_bench seq_flow
+BENCHES := ac prbs_small prbs_large wake burst power gain_loop dcoc_loop model seq_bench seq_flow
 
-.PHONY: all setup build check-stimulus tt records records-loop density crossed model-wake plots test pytest signoff tables clean
+.PHONY: all setup build check-stimulus tt records records-loop density crossed model-wake plots test pytest signoff signoff-cpu tables clean
 
 all: tt
 
@@ -237,6 +237,24 @@ signoff: build
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# CPU time of the sign-off
+# ------------------------------------------------------------------------------
+
+# The sign-off of signoff/perlim.toml with every ngspice run under GNU time,
+# and a table of its CPU time by bench. The verdict is in build/cpu/signoff.log.
+CPU_LOG := $(CURDIR)/build/cpu/ngspice.log
+
+signoff-cpu: build
+	rm -rf build/cpu && mkdir -p build/cpu
+	-PATH=$(CURDIR)/benches/timed:$$PATH PERLIM_CPU_LOG=$(CPU_LOG) \
+	    /usr/bin/time -o build/cpu/total.txt -f "%U %S %e" signoff run $(CONFIG) > build/cpu/signoff.log 2>&1
+	tail -n 1 build/cpu/signoff.log
+	$(PYTHON) -m perlim.cputime $(CPU_LOG) --total-s $$(awk 'END { print $$1 + $$2 }' build/cpu/total.txt) \
+	    > build/cpu/table.rst
+	cat build/cpu/table.rst
+	awk 'END { printf "wall time %.1f min\n", $$3 / 60 }' build/cpu/total.txt
 
 clean:
 	rm -rf build
