@@ -68,6 +68,12 @@ ready        output     Offset loop released and data valid
 vdd, vss     supply     1.62 V to 1.98 V
 ===========  =========  ========================================================
 
+The iref pin feeds la_bias's input diode through a switch that opens in
+power-down. Enabled, it sits at 0.91 V at tt, 0.84 V at ff_hot and 1.16 V at
+ss_cold (iref_v of the ac bench at its operating point in run A of section 4,
+la_bias on its schematic). A reference source from vdd must therefore hold its 100 uA with
+0.46 V across it at 1.62 V.
+
 la_wake drives the analog part's pd (power-down, active high) and fast (fast
 settle, active high) pins. The ports of perlim are, in order, inp inn vcm
 outp outn iref pd fast vdd vss, and those of la_wake clk rst_n en pd fast
@@ -99,7 +105,7 @@ Clock clk                      125 MHz, 100 ps edges
 
 The table below holds every row of the specification and the project's own
 rows, each with its limit and its worst figure over the five corners. Run A
-is the signoff run of signoff/perlim.toml at commit 2619dab (SIGNOFF PASS),
+is the signoff run of signoff/perlim.toml at commit 0260269 (SIGNOFF PASS),
 which simulates the extraction of la_core with the schematics of the other
 blocks and la_wake co-simulated in Icarus. Run B is the signoff run of
 signoff/perlim_core.toml at the same commit (SIGNOFF PASS), on la_core alone.
@@ -114,13 +120,13 @@ Gain at 100 MHz                             >= 40 dB       47.5 dB     ff_hot   
 -3 dB bandwidth                             >= 625 MHz     1210 MHz    ss_hot       extracted   A
 -3 dB bandwidth, stretch                    >= 800 MHz     1210 MHz    ss_hot       extracted   A
 Input noise, 1 MHz to 1 GHz                 <= 200 uVrms   98.5 uVrms  ss_hot       extracted   A
-Eye, PRBS7 at 5 mVpp                        >= 400 mVpp    552 mVpp    ss_cold      extracted   A
-DDJ, PRBS7 at 5 mVpp                        <= 0.15 UI     0.019 UI    ss_hot       extracted   A
+Eye, PRBS7 at 5 mVpp                        >= 400 mVpp    553 mVpp    ss_cold      extracted   A
+DDJ, PRBS7 at 5 mVpp                        <= 0.15 UI     0.020 UI    ss_hot       extracted   A
 Eye, PRBS7 at 1.2 Vpp                       >= 400 mVpp    551 mVpp    ss_cold      extracted   A
 DDJ, PRBS7 at 1.2 Vpp                       <= 0.15 UI     0.019 UI    ss_hot       extracted   A
 Bit errors, PRBS7 at 5 mVpp                 0              0           all          extracted   A
 Wake, en to duty within 45 % to 55 %        <= 500 ns      173.5 ns    ss_cold      extracted   A
-DDJ with mismatch, 10 samples               <= 0.15 UI     0.024 UI    tt           extracted   A
+DDJ with mismatch, 10 samples               <= 0.15 UI     0.023 UI    tt           extracted   A
 Wake with mismatch, 5 samples               <= 500 ns      165.5 ns    tt           extracted   A
 Wake, 20 mV at the pins (own row)           <= 500 ns      176.7 ns    ss_cold      extracted   A
 DDJ of data after ready (own row)           <= 0.15 UI     0.052 UI    ss_cold      extracted   A
@@ -128,7 +134,7 @@ Gain-cell peaking, x2 in la_core            <= 1 dB        0.45 dB     ss_cold  
 Offset loop phase margin, normal            >= 60 deg      70.3 deg    ff_cold      extracted   A
 Offset loop phase margin, fast              >= 45 deg      51.5 deg    ff_cold      extracted   A
 Enabled power                               <= 65 mW       55.2 mW     tt           extracted   A
-Power-down current, vdd and iref            <= 10 uA       4.03 uA     tt           extracted   A
+Power-down current, vdd and iref            <= 10 uA       4.35 uA     tt           extracted   A
 Sensitivity at BER 1e-12                    <= 4 mVpp      1.91 mVpp   ss_hot       model       A
 Sensitivity, stretch                        <= 2 mVpp      1.91 mVpp   ss_hot       model       A
 Model bandwidth error                       <= 10 %        0.46 %      ss_cold      model       A
@@ -205,8 +211,8 @@ below at tt over ten clock periods from 72 ns after pd rises.
 ==================================  =========
 Figure                              tt
 ==================================  =========
-vdd and iref together (ipd_ua)      4.03 uA
-la_wake's share                     3.14 uA
+vdd and iref together (ipd_ua)      4.35 uA
+la_wake's share                     3.45 uA
 Enabled power (pon_mw)              55.2 mW
 ==================================  =========
 

@@ -122,8 +122,9 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - la_wake clocks its counter and output registers through a
        latch-based clock gate that the synchronised en opens and that closes
        after pd is set. The power bench simulates la_wake's Yosys netlist on
-       the kit's cell SPICE with clk running, and ipd_ua counts it: 4.04 uA
-       at tt, of which 3.14 uA is the sequencer's.
+       the kit's cell SPICE with clk running, and ipd_ua counts it: 4.35 uA
+       at tt, of which 3.45 uA is the sequencer's (signoff run at commit
+       0260269).
      - power at tt, and seq_bench, which fails on any gated clock edge in
        sleep.
    * - R3
