@@ -45,7 +45,7 @@ joined at its middle, where the label is (1.33 mV of worst tail drop there).
 ## Results
 
 Both configurations sign off. The signoff run of signoff/perlim.toml at
-commit 2619dab ends in SIGNOFF PASS with 26 of 26 rows met at the five
+commit 0260269 ends in SIGNOFF PASS with 26 of 26 rows met at the five
 corners of the locked limits and in the mismatch samples, and all three of
 its planted faults caught. The signoff run of signoff/perlim_core.toml at the
 same commit ends in SIGNOFF PASS with DRC, LVS, the bandwidth row and its
@@ -60,13 +60,13 @@ same run, "logic" la_wake in Icarus or routed, and "drawn core" la_core alone
 | Gain at 100 MHz | ≥ 40 dB | 47.5 dB | ff_hot | extracted |
 | −3 dB bandwidth | ≥ 625 MHz (stretch 800) | 1210 MHz | ss_hot | extracted |
 | Input noise, 1 MHz to 1 GHz | ≤ 200 µVrms | 98.5 µVrms | ss_hot | extracted |
-| Eye, PRBS7 at 5 mVpp | ≥ 400 mVpp | 552 mVpp | ss_cold | extracted |
-| DDJ, PRBS7 at 5 mVpp | ≤ 0.15 UI | 0.019 UI | ss_hot | extracted |
+| Eye, PRBS7 at 5 mVpp | ≥ 400 mVpp | 553 mVpp | ss_cold | extracted |
+| DDJ, PRBS7 at 5 mVpp | ≤ 0.15 UI | 0.020 UI | ss_hot | extracted |
 | Eye, PRBS7 at 1.2 Vpp | ≥ 400 mVpp | 551 mVpp | ss_cold | extracted |
 | DDJ, PRBS7 at 1.2 Vpp | ≤ 0.15 UI | 0.019 UI | ss_hot | extracted |
 | Bit errors, PRBS7 at 5 mVpp | 0 | 0 | all | extracted |
 | Wake, 1010 at 20 mVpp, sequencer co-simulated | ≤ 500 ns | 173.5 ns | ss_cold | extracted |
-| DDJ with mismatch, 10 samples | ≤ 0.15 UI | 0.024 UI | tt | extracted |
+| DDJ with mismatch, 10 samples | ≤ 0.15 UI | 0.023 UI | tt | extracted |
 | Wake with mismatch, 5 samples | ≤ 500 ns | 165.5 ns | tt | extracted |
 | Wake with 20 mV at the pins (own row) | ≤ 500 ns | 176.7 ns | ss_cold | extracted |
 | DDJ of small data after ready (own row) | ≤ 0.15 UI | 0.052 UI | ss_cold | extracted |
@@ -74,7 +74,7 @@ same run, "logic" la_wake in Icarus or routed, and "drawn core" la_core alone
 | Offset loop phase margin, normal | ≥ 60° | 70.3° | ff_cold | extracted |
 | Offset loop phase margin, fast | ≥ 45° | 51.5° | ff_cold | extracted |
 | Enabled power, tt | ≤ 65 mW | 55.2 mW | tt | extracted |
-| Power-down current with clk running, tt | ≤ 10 µA | 4.03 µA | tt | extracted, la_wake's gates included |
+| Power-down current with clk running, tt | ≤ 10 µA | 4.35 µA | tt | extracted, la_wake's gates included |
 | Sensitivity at BER 1e-12 | ≤ 4 mVpp (stretch 2) | 1.91 mVpp | ss_hot | model |
 | Model bandwidth error | ≤ 10 % | 0.46 % | ss_cold | model |
 | Sequencer testbench failures, unknown outputs | 0, 0 | 0, 0 | | logic |
@@ -101,7 +101,7 @@ OpenROAD with its flow scripts under `FLOW_HOME`, Magic, netgen and KLayout,
 
 | Purpose | Command |
 |---|---|
-| Main job: the layout, its extraction and la_wake's builds, then every bench at the typical corner, printing its figures | `make setup tt` |
+| Main job: the layout, its extraction and la_wake's builds, then every bench at the typical corner, the chain model's with them, printing their figures | `make setup tt` |
 | Tests: pytest, then the whole sign-off of both configurations in signoff/ | `make setup test` |
 
 `make setup` installs the pinned Python packages of requirements.txt (gdstk
@@ -112,13 +112,30 @@ which every configuration simulates. It also compiles la_wake for the
 co-simulation (build/wake/la_wake_cosim.vvp) and synthesises it with Yosys
 into sky130_fd_sc_hd cells, written as SPICE by flow/netlist_spice.py
 (build/wake/la_wake.spice). CI runs .ci/run, which installs the system
-packages and then runs the test command. The signoff run of
-signoff/perlim.toml at commit 2619dab took 19.4 minutes of wall time and
-106 minutes of CPU time on 8 cores, while record runs took three of the
-cores, and signoff/perlim_core.toml about 30 seconds. The whole of .ci/run
-on a fresh clone of commit f080503, with an empty HOME, took 20 minutes of
-wall time and 122 minutes of CPU time on the same machine, against the
-30 minutes that CI aims at.
+packages and then runs the test command.
+
+The signoff run of signoff/perlim.toml at commit 0260269 took 50.1 minutes
+of CPU time and 15.6 minutes of wall time on 8 cores, run beside the
+sign-off of commit d538ca2, which took 135.6 minutes of CPU time there.
+signoff/perlim_core.toml takes about 100 seconds. `make signoff-cpu` runs the
+sign-off with every ngspice run timed and prints the table below (CPU
+minutes by bench, both commits side by side on one machine). The whole
+sign-off must stay under 200 CPU-minutes, so that CI fits its 120 minutes on
+a 2-core machine. doc/design_notes.rst section 3.10 gives the step limits
+behind these times, and section 5.1 the record of each commit.
+
+| Bench | Runs | d538ca2 | 0260269 |
+|---|---|---|---|
+| wake | 12 | 77.9 | 25.8 |
+| prbs_small | 15 | 21.4 | 1.5 |
+| burst | 3 | 12.7 | 5.2 |
+| prbs_large | 5 | 7.9 | 0.6 |
+| model | 10 | 4.7 | 6.0 |
+| model, fault dcoc_divider | 10 | 3.9 | 5.1 |
+| power | 1 | 2.9 | 2.3 |
+| prbs_small, fault dcoc_polarity | 1 | 0.8 | 0.1 |
+| ac, gain_loop, dcoc_loop | 15 | 0.2 | 0.2 |
+| Sign-off in all | | 135.6 | 50.1 |
 
 Longer runs are make targets, outside CI, whose results are in
 doc/design_notes.rst: `make records` (PRBS after a preamble, the wake with
@@ -154,8 +171,8 @@ signoff/pending, which CI prints.
 | rtl, tb | la_wake.sv, its testbench with a reference model, seq_bench.sh, and the wrapper for d_cosim |
 | flow | The OpenROAD flow settings and script of la_wake, and netlist_spice.py for its gate netlist in SPICE |
 | layout | la_core.py, the gdstk layout of la_core, merge.py for its extraction, plot.py for the picture |
-| benches | ngspice decks, one bench a file, sequencer.inc for the co-simulated la_wake, the generated PRBS7 sources, model/ for the chain model's decks, and records/ for the record runs |
-| perlim | measure.py, stimulus.py, model.py (the chain model), gmid.py with the gm/ID tables, report.py for doc/corners.rst, crossed.py for the crossed-corner table, density.py for the resistor density record and plots.py for the datasheet curves |
+| benches | ngspice decks, one bench a file, sequencer.inc for the co-simulated la_wake, the generated PRBS7 sources, model/ for the chain model's decks, records/ for the record runs, and timed/ngspice, which times each run for `make signoff-cpu` |
+| perlim | measure.py, stimulus.py, model.py (the chain model), gmid.py with the gm/ID tables, report.py for doc/corners.rst, crossed.py for the crossed-corner table, density.py for the resistor density record, plots.py for the datasheet curves and cputime.py for the CPU table of the sign-off |
 | signoff | perlim.toml and perlim_core.toml, the locked limits, the pending list |
 | tests | pytest, tests/cases for own inputs, tests/faults for planted faults |
 | doc | Datasheet and its curves, design review table, design notes, the corner table and the layout picture |
