@@ -90,6 +90,8 @@ xdut  inp inn vcm outp outn iref pd fast vdd 0 perlim
 .control
 set num_threads=1
 save vdd#branch viref#branch vwake#branch vdd vcm pd fast xwake.gated_clk
+
+* The run ends with the sleep window.
 tran $&tmax 684n 0 $&tmax
 
 * Sequencer states in each window

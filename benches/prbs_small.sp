@@ -62,6 +62,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save outp outn
+
+* The 127 measured bits end at 116.4 ns, and the run a few bits later.
 tran $&tmax 124n 0 $&tmax
 let vd = v(outp) - v(outn)
 wrdata prbs.dat vd
