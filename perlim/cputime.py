@@ -29,7 +29,8 @@ class Bench:
 
 def bench_of(folder):
     """(bench, run) of a run folder .../spec/BENCH/RUN, or a folder below it,
-    with the fault's name for a run in a planted fault's copy of the project."""
+    with the fault's name for a run in a planted fault's copy, which signoff
+    runs in .../faults/NAME/run/spec."""
     parts = [part for part in folder.split("/") if part]
     if "spec" not in parts:
         raise CpuTimeError(f"{folder} is not a bench's run folder (no spec/ in it)")
@@ -37,9 +38,8 @@ def bench_of(folder):
     if len(parts) < index + 3:
         raise CpuTimeError(f"{folder} is not a bench's run folder (spec/BENCH/RUN)")
     bench, run = parts[index + 1], "/".join(parts[index + 2:])
-    if "faults" in parts[:index]:
-        fault = parts[parts.index("faults") + 1]
-        bench = f"{bench} (fault {fault})"
+    if index >= 3 and parts[index - 3] == "faults" and parts[index - 1] == "run":
+        bench = f"{bench} (fault {parts[index - 2]})"
     return bench, run
 
 

@@ -48,6 +48,12 @@ def test_table_largest_first_in_minutes():
     assert [line.split()[3] for line in text.splitlines() if line.startswith("Sign-off in all")] == ["25.0"]
 
 
+def test_fault_named_only_in_its_own_folder():
+    assert cputime.bench_of("/work/faults/perlim/build/signoff/perlim/spec/wake/tt") == ("wake", "tt")
+    assert cputime.bench_of("/a/build/signoff/perlim/faults/dcoc_divider/run/spec/model/tt/macro") == (
+        "model (fault dcoc_divider)", "tt/macro")
+
+
 def test_garbled_line_refused():
     with pytest.raises(cputime.CpuTimeError, match="line 2"):
         cputime.read_log(read("cputime_garbled.txt"))
