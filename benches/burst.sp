@@ -76,8 +76,8 @@ xneg inpn innn vcmn outpn outnn irefn pd fast vdd 0 perlim
 * Measurements
 * ------------------------------------------------------------------------------
 
-* Halving the step limit at ss_cold moved the DDJ by 0.0002 UI and the eye by
-* 0.2 mV. The run ends with the 127th bit after ready.
+* Halving the step limit at ss_cold moved the DDJ by under 0.0002 UI and the
+* eye by under 0.2 mV. The run ends with the 127th bit after ready.
 .control
 set num_threads=1
 set wr_singlescale
