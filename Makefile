@@ -7,7 +7,7 @@ CONFIG  := signoff/perlim.toml
 CONFIGS := signoff/perlim_core.toml signoff/perlim.toml
 BENCHES := ac prbs_small prbs_large wake burst power gain_loop dcoc_loop model seq_bench seq_flow
 
-.PHONY: all setup build check-stimulus tt records records-loop density crossed model-wake plots test pytest signoff signoff-cpu tables clean
+.PHONY: all setup build check-stimulus tt records records-loop records-2g5 density crossed model-wake plots test pytest signoff signoff-cpu tables clean
 
 all: tt
 
@@ -62,7 +62,7 @@ build/wake/la_wake.spice: build/wake/la_wake.v flow/netlist_spice.py
 
 build/stimulus/burst_prbs7.inc: perlim/stimulus.py perlim/measure.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m perlim.stimulus --out $@ --preamble-bits 573 --lead-bits 7 --preamble-level 4
+	$(PYTHON) -m perlim.stimulus --out $@ --lead-bits 7 --hold-level 4
 
 # The committed includes must equal the ones just built.
 check-stimulus: build/stimulus/prbs7.inc build/stimulus/burst_prbs7.inc
@@ -148,20 +148,41 @@ records-loop:
 	done
 
 # ------------------------------------------------------------------------------
+# Record runs of the 2.5 Gb/s setting
+# ------------------------------------------------------------------------------
+
+# The overload jitter at every stage in both settings at ss_hot, the burst
+# over mismatch at ss_cold and the rate change at tt
+AT_2G5 := --at rate=1 --at ui=400p --at edge=75p
+
+records-2g5: build
+	signoff sim benches/records/records.toml overload --corner ss_hot --samples 0 --at ui=400p --at edge=75p \
+	    --at rate=0,1 --out $(RECORDS)/overload_ss_hot
+	signoff sim benches/records/records.toml burst --corner ss_cold --samples 10 $(AT_2G5) --at data_start=460.8n \
+	    --out $(RECORDS)/burst_2g5_mismatch
+	signoff sim benches/records/records.toml rate_change --corner tt --samples 0 --at change=1 --at offset_open=40m \
+	    --out $(RECORDS)/rate_change_tt
+
+# ------------------------------------------------------------------------------
 # Resistor current density
 # ------------------------------------------------------------------------------
 
 # Each resistor's worst current through a wake into overload at the five
-# corners, tabled for the design notes
+# corners, in both settings, tabled for the design notes
 DENSITY_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 density: build
 	signoff sim benches/records/records.toml density --corner $(DENSITY_CORNERS) --samples 0 \
 	    --out $(RECORDS)/density
+	signoff sim benches/records/records.toml density --corner $(DENSITY_CORNERS) --samples 0 --at rate=1 \
+	    --out $(RECORDS)/density_2g5
 	$(PYTHON) -m perlim.density table --corners $(DENSITY_CORNERS) \
 	    $(foreach corner,$(subst $(comma), ,$(DENSITY_CORNERS)),$(RECORDS)/density/spec/density/$(corner)) \
 	    > $(RECORDS)/density.rst
-	cat $(RECORDS)/density.rst
+	$(PYTHON) -m perlim.density table --corners $(DENSITY_CORNERS) \
+	    $(foreach corner,$(subst $(comma), ,$(DENSITY_CORNERS)),$(RECORDS)/density_2g5/spec/density/$(corner)_rate_1) \
+	    > $(RECORDS)/density_2g5.rst
+	cat $(RECORDS)/density.rst $(RECORDS)/density_2g5.rst
 
 # ------------------------------------------------------------------------------
 # Record runs at crossed corners

@@ -5,6 +5,11 @@
 
 .include ../cells/perlim.spice
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s, and the top of the noise band
+* that the setting's bit rate needs
+.param rate=0
+.csparam noise_stop={1g + rate*1g}
+
 * ------------------------------------------------------------------------------
 * Supplies and reference current
 * ------------------------------------------------------------------------------
@@ -13,6 +18,7 @@ vdd   vdd   0 {vdd}
 vbs   vbs   0 {vdd}
 vpd   pd    0 0
 vfast fast  0 0
+vrate rate  0 {rate*vdd}
 
 * iref from a PMOS mirror on the bench supply
 iset  nset  0 100u
@@ -38,7 +44,7 @@ cln   outn  0    0.5p
 * Macro
 * ------------------------------------------------------------------------------
 
-xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
+xdut inp inn vcm outp outn iref pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -75,7 +81,7 @@ print gain_db bw_mhz rise_db
 * Input noise, pin to pin gain. The noise analysis needs the save list
 * cleared and keeps only its spectra.
 delete all
-noise v(outp, outn) vsp dec 20 1meg 1g
+noise v(outp, outn) vsp dec 20 1meg $&noise_stop
 setplot noise2
 let vn_in_uvrms = onoise_total / 10^($gain_text / 20) * 1e6
 print vn_in_uvrms

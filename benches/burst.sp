@@ -6,13 +6,24 @@
 .include ../cells/perlim.spice
 .include burst_prbs7.inc
 
-* With en at 20 ns (sequencer.inc), ready rises 52 periods after pd falls,
-* at 460.3 ns, and the data start at 460.4 ns, after 573 preamble bits.
+* Bits of ui with edges of edge. The 1010 preamble starts at 2 ns and the data
+* at data_start, an odd number of bits later (573 of 800 ps, 1147 of 400 ps),
+* so that the preamble ends on a one. With en at 20 ns (sequencer.inc) ready
+* rises 52 periods after pd falls, at 460.3 ns, and the data start at 460.4 ns
+* with 800 ps bits and at 460.8 ns with 400 ps bits.
+.param ui=800p edge=150p data_start=460.4n
+.param preamble_from={2n - edge/2} preamble_top={2n + edge/2} preamble_period={2*ui}
+.param data_from={data_start - edge/2}
+
+* Braces in a B-source hold one parameter each, because ngspice pastes an
+* expression in without parentheses.
+.csparam ui_s={ui} data_start_s={data_start}
 .param offset_open=40m amp_open=10m
 .param cm_hold={vdd - 0.44}
+.param rate=0
 
-* Step limit a third of the 150 ps data edges of burst_prbs7.inc
-.param edge=150p edge_steps=3
+* Step limit a third of the data edges
+.param edge_steps=3
 .csparam tmax={edge/edge_steps}
 
 * ------------------------------------------------------------------------------
@@ -34,6 +45,9 @@ xpon  irefn nset vbs vbs sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.
 
 .include sequencer.inc
 
+* Host rate pin, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+vrate rate_pin 0 {rate*vdd}
+
 * ------------------------------------------------------------------------------
 * Sources and loads
 * ------------------------------------------------------------------------------
@@ -41,7 +55,11 @@ xpon  irefn nset vbs vbs sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.
 * A 1010 preamble at 20 mVpp at the pins, then PRBS7 at 5 mVpp from the first
 * bit after ready rises, over a 40 mV offset, positive for xpos and negative
 * for xneg, all open circuit. The offset ramps in over the first 10 ns from a
-* zero differential.
+* zero differential. The preamble comes from the time itself, like the wake
+* bench's 1010, and hands over to the PRBS7 source where both sit at 4.
+bmix mix    0   v = time < {data_from} ? v(preamble) : v(data)
+bpre preamble 0 v = time < {preamble_top} ? 4*max(0, (time - {preamble_from})/{edge}) : 4*(-1 + 2*min(1, max(0, v(phase)/{edge})) - 2*min(1, max(0, (v(phase) - {ui})/{edge})))
+bphase phase 0  v = max(time - {preamble_from}, 0) - {preamble_period}*floor(max(time - {preamble_from}, 0)/{preamble_period})
 vramp ramp  0   pwl(0 0 10n 1)
 
 * The driving stage follows vcm while the macro is enabled and sits near the
@@ -49,10 +67,10 @@ vramp ramp  0   pwl(0 0 10n 1)
 bcmp  cmp   0   v = (v(pd)/{vdd})*{cm_hold} + (1 - v(pd)/{vdd})*v(vcmp)
 bcmn  cmn   0   v = (v(pd)/{vdd})*{cm_hold} + (1 - v(pd)/{vdd})*v(vcmn)
 
-bspp  spp   cmp v = 0.25*{amp_open}*v(data) + 0.5*{offset_open}*v(ramp)
-bsnp  snp   cmp v = -0.25*{amp_open}*v(data) - 0.5*{offset_open}*v(ramp)
-bspn  spn   cmn v = 0.25*{amp_open}*v(data) - 0.5*{offset_open}*v(ramp)
-bsnn  snn   cmn v = -0.25*{amp_open}*v(data) + 0.5*{offset_open}*v(ramp)
+bspp  spp   cmp v = 0.25*{amp_open}*v(mix) + 0.5*{offset_open}*v(ramp)
+bsnp  snp   cmp v = -0.25*{amp_open}*v(mix) - 0.5*{offset_open}*v(ramp)
+bspn  spn   cmn v = 0.25*{amp_open}*v(mix) - 0.5*{offset_open}*v(ramp)
+bsnn  snn   cmn v = -0.25*{amp_open}*v(mix) + 0.5*{offset_open}*v(ramp)
 rspp  spp   inpp 50
 rsnp  snp   innp 50
 rspn  spn   inpn 50
@@ -69,8 +87,8 @@ clnn   outnn 0     0.5p
 * Macros
 * ------------------------------------------------------------------------------
 
-xpos inpp innp vcmp outpp outnp irefp pd fast vdd 0 perlim
-xneg inpn innn vcmn outpn outnn irefn pd fast vdd 0 perlim
+xpos inpp innp vcmp outpp outnp irefp pd fast rate vdd 0 perlim
+xneg inpn innn vcmn outpn outnn irefn pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -84,7 +102,9 @@ set wr_singlescale
 set wr_vecnames
 save outpp outnp outpn outnn ready vdd
 
-tran $&tmax 576n 0 $&tmax
+* The run ends ten bits after the 127 measured ones.
+let stop = data_start_s + 145*ui_s
+tran $&tmax $&stop 0 $&tmax
 
 let vd = v(outpp) - v(outnp)
 wrdata burst_pos.dat vd
@@ -99,9 +119,14 @@ if ready_rise < 0
   echo "Error: ready did not rise"
 end
 let ready_ns = ready_rise*1e9
-let data_start = 460.4e-9
-let data_lag_ns = (data_start - ready_rise)*1e9
+let data_lag_ns = (data_start_s - ready_rise)*1e9
 print ready_ns data_lag_ns
+
+let ui_ps = ui_s*1e12
+let start_ns = data_start_s*1e9
+echo "ui_ps = $&ui_ps" > timing.txt
+echo "start_ns = $&start_ns" >> timing.txt
+echo "en_ns = 20" >> timing.txt
 .endc
 
 .end

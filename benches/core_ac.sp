@@ -6,6 +6,9 @@
 .include ../cells/la_core.spice
 .include ../cells/la_buf.spice
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=0
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -16,6 +19,10 @@ vpd      pd        0         0
 * One 200 uA diode for the chain and one for the buffer, as in la_bias
 ibias    vdd       vbn       200u
 xdiode   vbn       vbn       0  0  sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+
+* vbr follows the chain's line with rate high and sits at ground with rate low,
+* as la_bias switches it
+evbr     vbr       0         vbn 0 {rate}
 ibuf     vdd       vbb       200u
 xbdiode  vbb       vbb       0  0  sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 
@@ -29,7 +36,7 @@ vsn      source_n  0         dc {vdd-0.4} ac -0.5
 rsp      source_p  inp       50
 rsn      source_n  inn       50
 
-xcore    inp       inn       a3p a3n osp osn vbn vdd 0 la_core
+xcore    inp       inn       a3p a3n osp osn vbn vbr vdd 0 la_core
 
 * ------------------------------------------------------------------------------
 * Loads

@@ -9,6 +9,9 @@
 .include ../cells/la_buf.spice
 .include ../cells/la_dcoc.spice
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=0
+
 .param fast_level=0
 
 * ------------------------------------------------------------------------------
@@ -19,6 +22,7 @@ vdd   vdd   0 {vdd}
 vbs   vbs   0 {vdd}
 vpd   pd    0 0
 vfast fast  0 {fast_level*vdd}
+vrate rate  0 {rate*vdd}
 
 * iref from a PMOS mirror on the bench supply
 iset  nset  0 100u
@@ -46,8 +50,8 @@ cln   outn  0    0.5p
 * that the correction outputs of xdcoc reach osp and osn of x1 through the
 * break below.
 xterm inp inn vcm 0 la_term
-xbias iref pd fast vbg vbb vbd vref vcm pdi pdb fasti fastb vdd 0 la_bias
-xcore inp inn a3p a3n osp osn vbg vdd 0 la_core
+xbias iref pd fast rate vbg vbr vbb vbd vref vcm pdi pdb fasti fastb vdd 0 la_bias
+xcore inp inn a3p a3n osp osn vbg vbr vdd 0 la_core
 xbuf  a3p a3n outp outn vbb vdd 0 la_buf
 xdcoc a3p a3n corr_p corr_n vbd vref pdi pdb fasti fastb vdd 0 la_dcoc
 

@@ -7,6 +7,9 @@
 .include ../cells/la_buf.spice
 .include ../cells/la_gain.spice
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=0
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -17,6 +20,10 @@ vpd      pd        0         0
 * One 200 uA diode for the chain and one for the buffer, as in la_bias
 ibias    vdd       vbn       200u
 xdiode   vbn       vbn       0  0  sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+
+* vbr follows the chain's line with rate high and sits at ground with rate low,
+* as la_bias switches it
+evbr     vbr       0         vbn 0 {rate}
 ibuf     vdd       vbb       200u
 xbdiode  vbb       vbb       0  0  sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
 
@@ -32,7 +39,7 @@ rsn      source_n  inn       50
 
 * x2 is judged inside the chain, driven by x1 and loaded by x3, so that its
 * peaking includes the wiring of the drawn core.
-xcore    inp       inn       a3p a3n osp osn vbn vdd 0 la_core
+xcore    inp       inn       a3p a3n osp osn vbn vbr vdd 0 la_core
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -71,6 +78,7 @@ cw3n     a3n       0         20f
 vdelta   delta     0         0
 ibias2   vdd       vbn_loop  200u
 xdiode2  vbn_loop  vbn_loop  0  0  sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.90 as=2.90 pd=21.16 ps=21.16
+evbr2    vbr_loop  0         vbn_loop 0 {rate}
 
 binp     loop_inp  0         v = v(xcore.a1p)
 binn     loop_inn  0         v = v(xcore.a1n)
@@ -79,8 +87,8 @@ boutn    held_outn 0         v = v(xcore.a2n) - 0.5*v(delta)
 bosp     held_osp  0         v = v(xcore.n2p)  + 0.5*v(delta)
 bosn     held_osn  0         v = v(xcore.n2n)  - 0.5*v(delta)
 
-xheld_out  loop_inp loop_inn held_outp held_outn free_osp  free_osn  vbn_loop vdd 0 la_gain
-xheld_load loop_inp loop_inn free_outp free_outn held_osp  held_osn  vbn_loop vdd 0 la_gain
+xheld_out  loop_inp loop_inn held_outp held_outn free_osp  free_osn  vbn_loop vbr_loop vdd 0 la_gain
+xheld_load loop_inp loop_inn free_outp free_outn held_osp  held_osn  vbn_loop vbr_loop vdd 0 la_gain
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -13,6 +13,12 @@
 * windows are 392 to 432 in fast mode, 464 to 504 enabled and 600 to 680 asleep.
 .param period=8n edge=100p t_en=10n t_off=510n
 
+* Host rate pin, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s, held through sleep and
+* wake. With rate=1 the macro's rate pin rises at the wake edge and falls
+* again with pd.
+.param rate=0
+.csparam rate_set={rate}
+
 * Step limit equal to the clock edges. The figures are averages over whole
 * periods, and halving the limit moved them by under 0.4 uA and 0.01 mW.
 .param edge_steps=1
@@ -46,6 +52,7 @@ bclk   clk_source 0 v = {vdd}*(min(1, max(0, v(phase)/{edge})) - min(1, max(0, (
 * from its reset state
 vrst  rst_source 0 pwl(0 0 2n 0 {2n + edge} {vdd})
 ven   en_source  0 pwl(0 0 {t_en} 0 {t_en + edge} {vdd} {t_off} {vdd} {t_off + edge} 0)
+vrate rate_pin   0 {rate*vdd}
 
 * Driver impedance of each logic input
 rclk  clk_source clk   100
@@ -78,8 +85,8 @@ cln   outn  0    0.5p
 * Sequencer and macro
 * ------------------------------------------------------------------------------
 
-xwake clk rst_n en pd fast ready vdd_wake 0 la_wake
-xdut  inp inn vcm outp outn iref pd fast vdd 0 perlim
+xwake clk rst_n en rate_pin pd fast ready rate vdd_wake 0 la_wake
+xdut  inp inn vcm outp outn iref pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -89,7 +96,7 @@ xdut  inp inn vcm outp outn iref pd fast vdd 0 perlim
 * each window spans whole clock periods.
 .control
 set num_threads=1
-save vdd#branch viref#branch vwake#branch vdd vcm pd fast xwake.gated_clk
+save vdd#branch viref#branch vwake#branch vdd vcm pd fast rate xwake.gated_clk
 
 * The run ends with the sleep window.
 tran $&tmax 684n 0 $&tmax
@@ -101,8 +108,14 @@ meas tran fast_on   max v(fast)            from=464n to=504n
 meas tran fast_mode min v(fast)            from=392n to=432n
 meas tran pd_sleep  min v(pd)              from=600n to=680n
 meas tran gate_peak max v(xwake.gated_clk) from=600n to=680n
+meas tran rate_low  min v(rate)            from=392n to=504n
+meas tran rate_high max v(rate)            from=392n to=504n
+meas tran rate_off  max v(rate)            from=600n to=680n
 if (pd_on > half) | (fast_on > half) | (fast_mode < half) | (pd_sleep < half)
   echo "Error: la_wake is not in the expected state in a window"
+end
+if (rate_off > half) | ((rate_set > 0.5) & (rate_low < half)) | ((rate_set < 0.5) & (rate_high > half))
+  echo "Error: the rate pin of the macro does not follow the host rate"
 end
 if gate_peak > 0.1
   echo "Error: the clock gate of la_wake is open while asleep"

@@ -6,11 +6,19 @@
 .include ../cells/perlim.spice
 .include prbs7.inc
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=0
+
 .param amp=1.2
 
-* Step limit a third of the 150 ps edges of prbs7.inc. Halving it at ss_hot
+* Bits of ui from data_start with edges of edge: 800 ps and 150 ps for
+* 1.25 Gb/s, 400 ps and 75 ps for 2.5 Gb/s
+.param ui=800p edge=150p data_start=2n
+.csparam ui_s={ui} data_start_s={data_start}
+
+* Step limit a third of the edges. Halving it at ss_hot with 150 ps edges
 * moved the DDJ by under 0.0004 UI, the eye by under 0.2 mV and no bit.
-.param edge=150p edge_steps=3
+.param edge_steps=3
 .csparam tmax={edge/edge_steps}
 
 * ------------------------------------------------------------------------------
@@ -21,6 +29,7 @@ vdd   vdd   0 {vdd}
 vbs   vbs   0 {vdd}
 vpd   pd    0 0
 vfast fast  0 0
+vrate rate  0 {rate*vdd}
 
 * iref from a PMOS mirror on the bench supply
 iset  nset  0 100u
@@ -47,7 +56,7 @@ cln   outn  0    0.5p
 * Macro
 * ------------------------------------------------------------------------------
 
-xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
+xdut inp inn vcm outp outn iref pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -63,8 +72,13 @@ set wr_vecnames
 option numdgt=7
 save outp outn
 
-* The 127 measured bits end at 116.4 ns, and the run a few bits later.
-tran $&tmax 124n 0 $&tmax
+* The run ends ten bits after the 127 measured ones.
+let ui_ps = ui_s*1e12
+let start_ns = data_start_s*1e9
+let stop = data_start_s + 153*ui_s
+tran $&tmax $&stop 0 $&tmax
+echo "ui_ps = $&ui_ps" > timing.txt
+echo "start_ns = $&start_ns" >> timing.txt
 let vd = v(outp) - v(outn)
 wrdata prbs.dat vd
 .endc

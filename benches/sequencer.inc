@@ -15,10 +15,10 @@ ven   en    0   pwl(0 0 {t_en} 0 {t_en + logic_edge} {vdd})
 
 * pd leaves la_wake_cosim inverted, so that the bridge's initial zero holds
 * the macro in power-down at the operating point.
-aadc  [clk rst_n en] [clk_d rst_n_d en_d] logic_in
-awake [clk_d rst_n_d en_d] [pd_n_d fast_d ready_d] la_wake
+aadc  [clk rst_n en rate_pin] [clk_d rst_n_d en_d rate_pin_d] logic_in
+awake [clk_d rst_n_d en_d rate_pin_d] [pd_n_d fast_d ready_d rate_d] la_wake
 apd   [pd_n_d] [pd] logic_out_inverted
-aout  [fast_d ready_d] [fast ready] logic_out
+aout  [fast_d ready_d rate_d] [fast ready rate] logic_out
 .model logic_in           adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model la_wake            d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wake/la_wake_cosim.vvp"] delay=300p)
 .model logic_out_inverted dac_bridge(out_low={vdd} out_high=0 t_rise={logic_edge} t_fall={logic_edge})

@@ -7,10 +7,21 @@
 
 .param ui=800p period={2*ui} edge=150p offset_open=10m swing_open=40m
 .param cm_hold={vdd - 0.44}
+.param rate=0
+
+* Rate change, for change=1: the host rate rises at t_change, 0.3 ns after a
+* clock edge, and the 1010 halves its bit and its edges there, on the start of
+* a rising edge of both patterns
+.param change=0 t_change=500.2n
+.param t_switch={t_change + 1 - change} quick_ui={ui/2} quick_edge={edge/2}
+
+* Braces in a B-source hold one parameter each, because ngspice pastes an
+* expression in without parentheses.
+.csparam change_s={change} t_change_s={t_change} ui_s={ui}
 
 * Step limit a third of the data edges, so that every edge holds three points
 .param edge_steps=3
-.csparam tmax={edge/edge_steps}
+.csparam tmax={edge/(1 + change)/edge_steps}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference current
@@ -31,6 +42,9 @@ xpon  irefn nset vbs vbs sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.
 
 .include sequencer.inc
 
+* Host rate pin, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+vrate rate_pin 0 pwl(0 {rate*vdd} {t_change} {rate*vdd} {t_change + 100p} {min(1, rate + change)*vdd})
+
 * ------------------------------------------------------------------------------
 * Sources and loads
 * ------------------------------------------------------------------------------
@@ -40,8 +54,11 @@ xpon  irefn nset vbs vbs sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.
 * first 10 ns from a zero differential, long before en. The data come from
 * the time itself because the breakpoints of a long pulse train stopped the
 * transient at a 4 ps step limit.
-bdata data  0   v = -1 + 2*min(1, max(0, v(phase)/{edge})) - 2*min(1, max(0, (v(phase) - {ui})/{edge}))
+bdata data  0   v = time < {t_switch} ? v(slow) : v(quick)
+bslow slow  0   v = -1 + 2*min(1, max(0, v(phase)/{edge})) - 2*min(1, max(0, (v(phase) - {ui})/{edge}))
 bphase phase 0  v = max(time - 1n, 0) - {period}*floor(max(time - 1n, 0)/{period})
+bquick quick 0  v = -1 + 2*min(1, max(0, v(phase2)/{quick_edge})) - 2*min(1, max(0, (v(phase2) - {quick_ui})/{quick_edge}))
+bphase2 phase2 0 v = max(time - {t_change}, 0) - {ui}*floor(max(time - {t_change}, 0)/{ui})
 vramp ramp  0   pwl(0 0 10n 1)
 
 * The driving stage follows vcm while the macro is enabled and sits near the
@@ -69,8 +86,8 @@ clnn   outnn 0     0.5p
 * Macros
 * ------------------------------------------------------------------------------
 
-xpos inpp innp vcmp outpp outnp irefp pd fast vdd 0 perlim
-xneg inpn innn vcmn outpn outnn irefn pd fast vdd 0 perlim
+xpos inpp innp vcmp outpp outnp irefp pd fast rate vdd 0 perlim
+xneg inpn innn vcmn outpn outnn irefn pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -78,14 +95,19 @@ xneg inpn innn vcmn outpn outnn irefn pd fast vdd 0 perlim
 
 * Halving the step limit at ss_cold moved wake_ns by one period of the 1010
 * and the duty by under 0.02 %. Fast falls near 460 ns, and the run ends 50
-* periods later, long enough to show the duty held through the hand-over.
+* periods later, long enough to show the duty held through the hand-over. A
+* rate change is followed for the 500 ns that its figure allows.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outpp outnp outpn outnn pd fast ready vdd xpos.vbg
 
-tran $&tmax 540n 0 $&tmax
+let stop = 540n
+if change_s > 0.5
+  let stop = t_change_s + 500n
+end
+tran $&tmax $&stop 0 $&tmax
 
 let vd = v(outpp) - v(outnp)
 wrdata wake_pos.dat vd
@@ -113,6 +135,31 @@ let fast_fall_ns = fast_fall*1e9
 let ready_ns = ready_rise*1e9
 let bias_settle_ns = (vbg_settled - pd_fall)*1e9
 print en_to_pd_ns fast_fall_ns ready_ns bias_settle_ns
+
+* Timing for perlim.measure: from en, or from the rate change to ready's
+* last rise, with the duty after fast last falls
+let last_fast_fall = -1
+let last_ready_rise = -1
+meas tran last_fast_fall when v(fast)=logic_half fall=last
+meas tran last_ready_rise when v(ready)=logic_half rise=last
+let after_ns = last_fast_fall*1e9 + 0.7
+if change_s > 0.5
+  if last_ready_rise < t_change_s
+    echo "Error: ready did not rise again after the rate change"
+  end
+  let en_ns = t_change_s*1e9
+  let period_ns = ui_s*1e9
+  let ready_ns = last_ready_rise*1e9
+  echo "en_ns = $&en_ns" > timing.txt
+  echo "period_ns = $&period_ns" >> timing.txt
+  echo "after_ns = $&after_ns" >> timing.txt
+  echo "ready_ns = $&ready_ns" >> timing.txt
+else
+  let period_ns = 2*ui_s*1e9
+  echo "en_ns = 20" > timing.txt
+  echo "period_ns = $&period_ns" >> timing.txt
+  echo "after_ns = $&after_ns" >> timing.txt
+end
 .endc
 
 .end

@@ -2,7 +2,7 @@
 * la_bias.spice    Mirror bias, power-down and common-mode reference
 * ==============================================================================
 
-.subckt la_bias iref pd fast vbg vbb vbd vref vcm pdi pdb fasti fastb vdd vss
+.subckt la_bias iref pd fast rate vbg vbr vbb vbd vref vcm pdi pdb fasti fastb vdd vss
 
 * ------------------------------------------------------------------------------
 * Control inverters
@@ -19,6 +19,14 @@ xifn fastb fast  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xifp fastb fast  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xibfn fasti fastb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xibfp fasti fastb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* rate, enabled only while awake
+xran1 rateb rate ran  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xran2 ran   pdb  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrap1 rateb rate vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrap2 rateb pdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrin  ratei rateb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrip  ratei rateb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ------------------------------------------------------------------------------
 * Reference input
@@ -51,6 +59,13 @@ xpg  ng  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=12 ad=13.05 as=14.5 
 xdg  ng  ng  vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
 xrg  ng  vbg vss sky130_fd_pr__res_high_po w=1.41 l=2.0                                            $ 0.74 kohm: isolates the diode from tail kickback
 xcg  vbg pdi vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Feedback units of the 2.5 Gb/s setting
+* The switch passes the gain-cell line itself, so the added units run at the
+* density of the others. The clamp holds vbr at vss with rate low or asleep.
+xsrbn vbg ratei vbr vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrbp vbg rateb vbr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcrb  vbr rateb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Buffer
 xpb  nb  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=12 ad=13.05 as=14.5 pd=97.48 ps=104.0
@@ -87,6 +102,7 @@ xsv  nf  pdi vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 
 * Estimated wire load, removed once drawn
 cwg vbg vss 20f
+cwr vbr vss 20f
 cwb vbb vss 20f
 cwd vbd vss 10f
 cwp vbp vss 10f

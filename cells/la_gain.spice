@@ -7,7 +7,7 @@
 * neither its inductors nor its negative-capacitance devices.
 * Junction estimate on every MOS: ad = as = 0.29 W, pd = ps = 2 (W + 0.29 nf).
 
-.subckt la_gain inp inn outp outn osp osn vbn vdd vss
+.subckt la_gain inp inn outp outn osp osn vbn vbr vdd vss
 
 * Stage A loads
 * Four 800 ohm strips a side. A side carries the whole stage A tail and, in x1,
@@ -51,5 +51,9 @@ xm6 osn  outn tail_feedback vss sky130_fd_pr__nfet_01v8 w=16  l=0.25 nf=4  ad=4.
 xm7 tail_a        vbn vss vss sky130_fd_pr__nfet_01v8 w=175 l=0.25 nf=35 ad=50.75 as=50.75 pd=370.30 ps=370.30   $ 35 units, 3.27 mA at tt
 xm8 tail_b        vbn vss vss sky130_fd_pr__nfet_01v8 w=105 l=0.25 nf=21 ad=30.45 as=30.45 pd=222.18 ps=222.18   $ 21 units, 1.95 mA at tt
 xm9 tail_feedback vbn vss vss sky130_fd_pr__nfet_01v8 w=20  l=0.25 nf=4  ad=5.80  as=5.80  pd=42.32  ps=42.32    $ 4 units, 0.37 mA at tt
+
+* Feedback units of the 2.5 Gb/s setting
+* vbr sits at vss with rate low, so these carry nothing in the 1.25 Gb/s setting.
+xm10 tail_feedback vbr vss vss sky130_fd_pr__nfet_01v8 w=15  l=0.25 nf=3  ad=4.35  as=4.35  pd=31.74  ps=31.74   $ 3 units on vbr: loop gain up by a third, the macro at 42.6 dB and 1.9 GHz at ss_hot, peaking 0.94 dB at ss_cold where 4 units gave 1.05 dB (schematic)
 
 .ends

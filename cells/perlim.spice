@@ -2,14 +2,14 @@
 * perlim.spice    Top level of the perlim limiting amplifier
 * ==============================================================================
 
-.subckt perlim inp inn vcm outp outn iref pd fast vdd vss
+.subckt perlim inp inn vcm outp outn iref pd fast rate vdd vss
 
 * Input and bias
 xterm inp inn vcm vss la_term
-xbias iref pd fast vbg vbb vbd vref vcm pdi pdb fasti fastb vdd vss la_bias
+xbias iref pd fast rate vbg vbr vbb vbd vref vcm pdi pdb fasti fastb vdd vss la_bias
 
 * Gain chain
-xcore inp inn a3p a3n osp osn vbg vdd vss la_core
+xcore inp inn a3p a3n osp osn vbg vbr vdd vss la_core
 
 * Output buffer
 xbuf a3p a3n outp outn vbb vdd vss la_buf

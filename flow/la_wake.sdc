@@ -19,11 +19,11 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 2.0 [get_ports rst_n]
 set_input_delay -clock clk -min 0.1 [get_ports rst_n]
 
-# en is asynchronous and meets the two-flop synchroniser. Its path keeps a
-# bound of one period, with no hold check.
-set_input_delay -clock clk 0.0 [get_ports en]
-set_max_delay $period -ignore_clock_latency -from [get_ports en]
-set_false_path -hold -from [get_ports en]
+# en and rate are asynchronous, and each meets its own two-flop synchroniser.
+# Their paths keep a bound of one period, with no hold check.
+set_input_delay -clock clk 0.0 [get_ports {en rate}]
+set_max_delay $period -ignore_clock_latency -from [get_ports {en rate}]
+set_false_path -hold -from [get_ports {en rate}]
 
 # Outputs to the analog macro
 set_output_delay -clock clk -max 2.0 [all_outputs]

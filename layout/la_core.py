@@ -53,13 +53,23 @@ HEAD           = 2.08
 SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}   # ohm/sq
 VIA_OHMS = {"via1": 4.5, "via2": 3.41, "via3": 3.41}                    # ohm each
 
+# Bias lines that carry current in each setting. vbr sits at vss with rate low.
+SETTINGS = {"1.25 Gb/s": ("vbn",), "2.5 Gb/s": ("vbn", "vbr")}
+
 # Tail currents of one cell at tt
-TAIL_CURRENT = {"tail_a": 3.3e-3, "tail_b": 2.0e-3, "tail_feedback": 0.37e-3}
+TAIL_CURRENT = {
+    "1.25 Gb/s": {"tail_a": 3.3e-3, "tail_b": 2.0e-3, "tail_feedback": 0.37e-3},
+    "2.5 Gb/s":  {"tail_a": 3.3e-3, "tail_b": 2.0e-3, "tail_feedback": 0.37e-3 * 7 / 4},
+}
 
 # Worst tail currents, from an operating point of the schematic macro at
 # ff_hot, the corner of the highest currents. The correction tail of the offset
-# loop lands on osp and osn of x1.
-WORST_CURRENT = {"tail_a": 3.854e-3, "tail_b": 2.295e-3, "tail_feedback": 0.446e-3, "correction": 0.960e-3}
+# loop lands on osp and osn of x1. The feedback tail of the 2.5 Gb/s setting is
+# the 1.25 Gb/s figure scaled from 4 to 7 units.
+WORST_CURRENT = {
+    "1.25 Gb/s": {"tail_a": 3.854e-3, "tail_b": 2.295e-3, "tail_feedback": 0.446e-3,         "correction": 0.960e-3},
+    "2.5 Gb/s":  {"tail_a": 3.854e-3, "tail_b": 2.295e-3, "tail_feedback": 0.446e-3 * 7 / 4, "correction": 0.960e-3},
+}
 DENSITY_LIMIT = 500.0    # uA per um of strip width, the kit's modelled range
 DROP_LIMIT    = 3e-3     # V, worst tail source to the vss pin
 
@@ -74,8 +84,10 @@ ROW_PITCH     = 1.10
 TAIL_BOTTOM   = 0.50
 TAIL_TOP      = 5.50
 VBN_ROW       = (6.30, 6.80)
-TAIL_BUS      = (7.10, 8.10)
-GATE_FAR      = 9.35     # row centres under stage A, the far one kept off the tail bus
+VBR_ROW       = (7.10, 7.60)
+BIAS_ROWS     = {"vbn": VBN_ROW, "vbr": VBR_ROW}
+TAIL_BUS      = (7.90, 8.90)
+GATE_FAR      = 10.15    # row centres under stage A, the far one kept off the tail bus
 GATE_NEAR     = GATE_FAR + ROW_PITCH
 PAIR_BOTTOM   = GATE_NEAR + 1.05    # stage A
 PAIR_TOP      = PAIR_BOTTOM + 7.0
@@ -269,27 +281,36 @@ def pair(cell, x0, finger, units, drain_rows, gate_rows):
     return island
 
 
-def tail(cell, x0, fingers):
-    """Unit fingers of one tail, sources down into the rail, drains up."""
+def tail(cell, x0, groups):
+    """Unit fingers of one tail in groups by bias line, sources down into the rail, drains up."""
+    lines = [line for line, count in groups for _ in range(count)]
+    fingers = len(lines)
     island = Island(cell, x0, TAIL_BOTTOM, TAIL_TOP, fingers + 2)
     bus_vias = (sum(TAIL_BUS) / 2 - 0.16, sum(TAIL_BUS) / 2 + 0.16)
-    vbn = sum(VBN_ROW) / 2
 
-    # Gates on one bar above, pads over the inner sources
-    for k in range(1, fingers + 1):
-        island.gate(k, False, True)
-    bar = island.bar(island.gate_span(1)[0], island.gate_span(fingers)[1], +1)
-    for k in range(3, fingers + 1, 2):
-        gate_contact(cell, island.column(k), bar)
-        strip(cell, island.column(k), bar, vbn + VIA_LANDING)
-        via1(cell, island.column(k), vbn)
+    # Gates on one bar above for each line, pads over the inner sources
+    first = 1
+    for line, count in groups:
+        last = first + count - 1
+        for k in range(first, last + 1):
+            island.gate(k, False, True)
+        bar = island.bar(island.gate_span(first)[0], island.gate_span(last)[1], +1)
+        height = sum(BIAS_ROWS[line]) / 2
+        pads = [k for k in range(first + 1, last + 1) if k % 2]
+        if not pads:
+            raise ValueError(f"{line} fingers {first} to {last} have no inner source for a gate pad")
+        for k in pads:
+            gate_contact(cell, island.column(k), bar)
+            strip(cell, island.column(k), bar, height + VIA_LANDING)
+            via1(cell, island.column(k), height)
+        first = last + 1
 
     # Sources straight into the rail, the row's own vss strap; drains up to the bus
     sources = []
     for k in range(1, fingers + 2):
         if k % 2:
             island.strip(k, -0.2, width=SOURCE_STRIP)
-            sources.append((island.column(k), (k > 1) + (k <= fingers)))
+            sources.append((island.column(k), [lines[g - 1] for g in (k - 1, k) if 1 <= g <= fingers]))
         else:
             island.strip(k, bus_vias[1] + VIA_LANDING)
             for y in bus_vias:
@@ -428,7 +449,9 @@ def gain_cell():
                    {"A": GATE_FAR + gate_shift_b, "B": GATE_NEAR + gate_shift_b})
 
     # Tails
-    tails = {"tail_a": tail(cell, TAIL_A_X, 35), "tail_feedback": tail(cell, TAIL_F_X, 4), "tail_b": tail(cell, TAIL_B_X, 21)}
+    tails = {"tail_a":        tail(cell, TAIL_A_X, (("vbn", 35),)),
+             "tail_feedback": tail(cell, TAIL_F_X, (("vbn", 4), ("vbr", 3))),
+             "tail_b":        tail(cell, TAIL_B_X, (("vbn", 21),))}
     for name, above in (("tail_a", stage_a), ("tail_feedback", feedback), ("tail_b", stage_b)):
         below = tails[name]
         row(cell, "met2", sum(TAIL_BUS) / 2, min(above.x0, below.x0 - 0.3), max(above.x1, below.x1 + 0.3), TAIL_BUS[1] - TAIL_BUS[0])
@@ -487,10 +510,11 @@ def core():
     for i in range(3):
         cell.add(gdstk.Reference(gain, (i * CELL_PITCH, 0)))
 
-    # Rails and bias line
+    # Rails and bias lines
     vias = rail(cell, -VSS_RAIL, 0, width)
     rail(cell, CELL_HEIGHT, CELL_HEIGHT + VDD_RAIL, width)
-    row(cell, "met2", sum(VBN_ROW) / 2, 0, width, VBN_ROW[1] - VBN_ROW[0])
+    for bounds in BIAS_ROWS.values():
+        row(cell, "met2", sum(bounds) / 2, 0, width, bounds[1] - bounds[0])
 
     # Links from each cell's outputs to the next one's inputs
     gate_below = {DRAIN_NEAR: GATE_FAR, DRAIN_FAR: GATE_NEAR}
@@ -514,6 +538,7 @@ def core():
     label(cell, "met2", "outp", width - 0.3, DRAIN_NEAR)
     label(cell, "met2", "outn", width - 0.3, DRAIN_FAR)
     label(cell, "met2", "vbn", 0.3, sum(VBN_ROW) / 2)
+    label(cell, "met2", "vbr", 0.3, sum(VBR_ROW) / 2)
     label(cell, "met1", "vdd", width / 2, CELL_HEIGHT + VDD_RAIL / 2)
     label(cell, "met1", "vss", width / 2, -VSS_RAIL / 2)
     return gain, cell, tails, loads, vias, width
@@ -523,8 +548,8 @@ def core():
 # Drop on vss
 # ------------------------------------------------------------------------------
 
-def vss_drop(tails, vias, width):
-    """Worst static drop from a tail source to the vss label, in V.
+def vss_drop(tails, vias, width, setting):
+    """Worst static drop from a tail source to the vss label in one setting, in V.
 
     The rail is taken as one sheet of its four metals in parallel, and all of
     a tail's current as climbing the via stack under its own row. The licons
@@ -536,15 +561,18 @@ def vss_drop(tails, vias, width):
     strip_ohm = SHEET["met1"] * ((TAIL_TOP - TAIL_BOTTOM) / 2 + TAIL_BOTTOM + 0.2) / SOURCE_STRIP
     pin = width / 2    # where core() puts the vss label
 
+    # Only the fingers on a live bias line carry current
+    live = SETTINGS[setting]
     injections = []
     for i in range(3):
         for name, island in tails.items():
-            fingers = sum(count for _, count in island.sources)
+            total = TAIL_CURRENT[setting][name]
+            fingers = sum(line in live for _, lines in island.sources for line in lines)
             length = island.x1 - island.x0
             stack_ohm = sum(VIA_OHMS[layer] / (vias[layer] * length) for layer in vias)
-            for x, count in island.sources:
-                current = TAIL_CURRENT[name] * count / fingers
-                local = current * strip_ohm + TAIL_CURRENT[name] * stack_ohm
+            for x, lines in island.sources:
+                current = total * sum(line in live for line in lines) / fingers
+                local = current * strip_ohm + total * stack_ohm
                 injections.append((i * CELL_PITCH + x, current, local, f"x{i + 1} {name}"))
 
     worst = (0.0, "")
@@ -561,18 +589,20 @@ def vss_drop(tails, vias, width):
 # Load current density
 # ------------------------------------------------------------------------------
 
-def load_density(loads):
-    """Worst current per um of drawn strip width in any load, in uA/um.
+def load_density(loads, setting):
+    """Worst current per um of drawn strip width in any load in one setting, in uA/um.
 
     A fully switched cell puts its whole stage A tail into one stage A load,
     while the feedback current flows in the other. In x1 the whole correction
-    tail can land on the same load.
+    tail can land on either load.
     """
+    worst_current = WORST_CURRENT[setting]
     cases = []
     for i in range(3):
-        current = WORST_CURRENT["tail_a"] + (WORST_CURRENT["correction"] if i == 0 else 0.0)
+        correction = worst_current["correction"] if i == 0 else 0.0
+        current = max(worst_current["tail_a"], worst_current["tail_feedback"]) + correction
         cases.append((current, "stage_a", f"stage A load of x{i + 1}"))
-        cases.append((WORST_CURRENT["tail_b"], "stage_b", f"stage B load of x{i + 1}"))
+        cases.append((worst_current["tail_b"], "stage_b", f"stage B load of x{i + 1}"))
 
     worst = (0.0, "")
     for current, stage, where in cases:
@@ -591,19 +621,23 @@ def load_density(loads):
 
 if __name__ == "__main__":
     gain, top, tails, loads, vias, width = core()
-    drop, where = vss_drop(tails, vias, width)
-    density, strips = load_density(loads)
     (x0, y0), (x1, y1) = top.bounding_box()
     print(f"cell_area_um2      = {CELL_WIDTH * CELL_HEIGHT:.0f}    ({CELL_WIDTH:.2f} x {CELL_HEIGHT:.2f} um between the rails)")
     print(f"core_area_um2      = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
-    print(f"vss_drop_mv        = {drop * 1e3:.2f}    (worst tail source, {where}, to the vss pin)")
-    print(f"density_ua_per_um  = {density:.1f}    ({strips})")
 
-    # No GDS is written over either limit, so that make stops here on every run
-    if density > DENSITY_LIMIT:
-        sys.exit(f"la_core: {density:.1f} uA/um in a load strip, over the {DENSITY_LIMIT:.0f} uA/um of the model")
-    if drop > DROP_LIMIT:
-        sys.exit(f"la_core: {drop * 1e3:.2f} mV of vss drop under a tail, over {DROP_LIMIT * 1e3:.0f} mV")
+    # No GDS is written over either limit in either setting, so that make stops here on every run
+    failures = []
+    for setting in SETTINGS:
+        drop, where = vss_drop(tails, vias, width, setting)
+        density, strips = load_density(loads, setting)
+        print(f"vss_drop_mv        = {drop * 1e3:.2f}    ({setting}, worst tail source, {where}, to the vss pin)")
+        print(f"density_ua_per_um  = {density:.1f}    ({setting}, {strips})")
+        if density > DENSITY_LIMIT:
+            failures.append(f"{density:.1f} uA/um in a load strip at {setting}, over the {DENSITY_LIMIT:.0f} uA/um of the model")
+        if drop > DROP_LIMIT:
+            failures.append(f"{drop * 1e3:.2f} mV of vss drop under a tail at {setting}, over {DROP_LIMIT * 1e3:.0f} mV")
+    if failures:
+        sys.exit("\n".join(f"la_core: {failure}" for failure in failures))
 
     library = gdstk.Library("la_core", unit=1e-6, precision=1e-9)
     library.add(gain, top)

@@ -252,14 +252,27 @@ def measure_prbs(time, vd, start, ui, lead_bits, bits):
 # Wake-up duty cycle
 # ------------------------------------------------------------------------------
 
-def measure_wake(time, vd, enable, period, settle=None, since=None):
+def measure_wake(time, vd, enable, period, settle=None, since=None, end=None, ready=None):
     """Return (figures, notes) for a 1010 record after en. Times in seconds.
 
     settle, a fraction, adds settle_ns, the same as wake_ns for a duty window
     of 0.5 +- settle. since, a time, adds the duty of the first period that
-    starts then and the lowest and highest duty from then on.
+    starts then and the lowest and highest duty from then on. end cuts the
+    record where the 1010 stops. ready, the time ready rose, makes wake_ns no
+    shorter than ready - en, and adds that as ready_delay_ns.
     """
     notes = []
+    if end is not None:
+        if end <= enable:
+            raise MeasureError(f"the end at {end * 1e9:.3f} ns is not after en at {enable * 1e9:.3f} ns")
+        if time[-1] < end:
+            raise MeasureError(f"record ends at {time[-1] * 1e9:.3f} ns, before the end at "
+                               f"{end * 1e9:.3f} ns")
+        kept = time <= end
+        time, vd = time[kept], vd[kept]
+    if ready is not None and not enable <= ready <= time[-1]:
+        raise MeasureError(f"ready at {ready * 1e9:.3f} ns lies outside the record from en at "
+                           f"{enable * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns")
     span_end = enable + (STOP_PERIODS + 1) * period
     if time[0] > enable:
         raise MeasureError(f"record starts at {time[0] * 1e9:.3f} ns, after en at {enable * 1e9:.3f} ns")
@@ -306,6 +319,9 @@ def measure_wake(time, vd, enable, period, settle=None, since=None):
         "duty_last_pct": duty[-1] * 100,
         "periods":       int(starts.size),
     }
+    if ready is not None:
+        figures["ready_delay_ns"] = (ready - enable) * 1e9
+        figures["wake_ns"] = max(figures["wake_ns"], figures["ready_delay_ns"])
     if settle is not None:
         figures["settle_ns"] = held_from(0.5 - settle, 0.5 + settle) * 1e9
 
@@ -353,10 +369,12 @@ def build_parser():
     prbs.add_argument("--label", action="append", default=[],
                       help="name of each record, giving ddj_LABEL_ui and the like; the plain "
                            "figures are then the worst")
-    prbs.add_argument("--ui-ps", type=_positive, default=800.0, help="unit interval in ps")
-    prbs.add_argument("--start-ns", type=float, required=True, help="start of input bit 0 in ns")
-    prbs.add_argument("--lead-bits", type=_count, default=16, help="bits before the measured ones")
+    prbs.add_argument("--ui-ps", type=_positive, help="unit interval in ps (default 800)")
+    prbs.add_argument("--start-ns", type=float, help="start of input bit 0 in ns")
+    prbs.add_argument("--lead-bits", type=_count, help="bits before the measured ones (default 16)")
     prbs.add_argument("--bits", type=_count, default=PRBS7_PERIOD, help="measured bits")
+    prbs.add_argument("--timing", help="file of 'name = value' lines from the deck, giving any of "
+                                       "ui_ps, start_ns and lead_bits")
 
     wake = commands.add_parser(
         "wake", help="time from en until the 1010 output duty cycle holds",
@@ -365,13 +383,97 @@ def build_parser():
                       help="wrdata record with columns time and vd; repeat with --label for several")
     wake.add_argument("--label", action="append", default=[],
                       help="name of each record, giving wake_LABEL_ns; wake_ns is then the worst")
-    wake.add_argument("--en-ns", type=float, required=True, help="time en is asserted in ns")
-    wake.add_argument("--period-ns", type=_positive, default=1.6, help="pattern period in ns")
+    wake.add_argument("--en-ns", type=float, help="time en is asserted in ns")
+    wake.add_argument("--period-ns", type=_positive, help="pattern period in ns (default 1.6)")
     wake.add_argument("--settle-pct", type=_positive,
                       help="also give settle_ns for a duty within 50 %% +- this")
     wake.add_argument("--after-ns", type=float,
                       help="also give the duty of the first period from this time, and its range")
+    wake.add_argument("--end-ns", type=float,
+                      help="measure only up to this time, where the 1010 gives way to other data")
+    wake.add_argument("--ready-ns", type=float,
+                      help="time ready rose; wake_ns is then no earlier than ready")
+    wake.add_argument("--timing", help="file of 'name = value' lines from the deck, giving any of "
+                                       "en_ns, period_ns, after_ns, end_ns and ready_ns")
+
+    burst = commands.add_parser(
+        "burst", help="wake into a 1010 preamble, then PRBS7: the wake and the PRBS7 figures",
+        description="The preamble runs from before en to start, at a period of two bits, and "
+                    "PRBS7 follows from start as for prbs.")
+    burst.add_argument("--file", required=True, action="append",
+                       help="wrdata record with columns time and vd; repeat with --label for several")
+    burst.add_argument("--label", action="append", default=[],
+                       help="name of each record, as for prbs and wake")
+    burst.add_argument("--ui-ps", type=_positive, help="unit interval in ps (default 800)")
+    burst.add_argument("--start-ns", type=float, help="start of the first PRBS7 bit in ns")
+    burst.add_argument("--lead-bits", type=_count, help="PRBS7 bits before the measured ones (default 16)")
+    burst.add_argument("--bits", type=_count, default=PRBS7_PERIOD, help="measured bits")
+    burst.add_argument("--en-ns", type=float, help="time en is asserted in ns")
+    burst.add_argument("--settle-pct", type=_positive,
+                       help="also give settle_ns for a preamble duty within 50 %% +- this")
+    burst.add_argument("--timing", help="file of 'name = value' lines from the deck, giving any of "
+                                        "ui_ps, start_ns, lead_bits and en_ns")
     return parser
+
+
+# Options a deck may give in its timing file, with their parsers and defaults
+TIMING = {
+    "prbs": {"ui_ps": (_positive, 800.0), "start_ns": (float, None), "lead_bits": (_count, 16)},
+    "burst": {"ui_ps": (_positive, 800.0), "start_ns": (float, None), "lead_bits": (_count, 16),
+              "en_ns": (float, None)},
+    "wake": {"en_ns": (float, None), "period_ns": (_positive, 1.6), "after_ns": (float, None),
+             "end_ns": (float, None), "ready_ns": (float, None)},
+}
+
+
+def read_timing(path, allowed):
+    """Return {name: text} from a deck's timing file of 'name = value' lines."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read timing file ({error.strerror})") from None
+    values = {}
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        name, equals, text = (part.strip() for part in line.partition("="))
+        if not equals or not name or not text or len(text.split()) != 1:
+            raise MeasureError(f"timing file line {number} is not 'name = value': {line.strip()}")
+        if name not in allowed:
+            raise MeasureError(f"timing file line {number} names {name}, not one of "
+                               f"{', '.join(allowed)}")
+        if name in values:
+            raise MeasureError(f"timing file gives {name} twice")
+        values[name] = text
+    if not values:
+        raise MeasureError("timing file is empty")
+    return values
+
+
+def apply_timing(args, parser):
+    """Fill the timing options from the deck's file, then the defaults."""
+    allowed = TIMING[args.command]
+    if args.timing:
+        path = resolve_path(args.timing)
+        try:
+            values = read_timing(path, allowed)
+        except MeasureError as error:
+            parser.error(f"{path}: {error}")
+        for name, text in values.items():
+            if getattr(args, name) is not None:
+                parser.error(f"{name} is given both on the command line and in {path}")
+            convert, _ = allowed[name]
+            try:
+                setattr(args, name, convert(text))
+            except (ValueError, argparse.ArgumentTypeError):
+                parser.error(f"{path}: {name} = {text} is not a valid value")
+    for name, (_, default) in allowed.items():
+        if getattr(args, name) is None:
+            setattr(args, name, default)
+    for required in {"prbs": ("start_ns",), "wake": ("en_ns",), "burst": ("start_ns", "en_ns")}[args.command]:
+        if getattr(args, required) is None:
+            parser.error(f"{required} is needed, on the command line or in a timing file")
 
 
 def _format(value):
@@ -382,7 +484,7 @@ def _format(value):
 
 # Worst of several records: the largest jitter and wake time, the smallest eye,
 # and every bit error.
-WORST = {"ddj_ui": max, "wake_ns": max, "settle_ns": max, "vout_mvpp": min, "bit_errors": sum,
+WORST = {"ddj_ui": max, "wake_ns": max, "settle_ns": max, "ready_delay_ns": max, "vout_mvpp": min, "bit_errors": sum,
          "duty_min_pct": min, "duty_max_pct": max}
 
 
@@ -433,16 +535,32 @@ def _measure_records(args, parser, measure):
     return combined
 
 
+def nanoseconds(value):
+    return None if value is None else value * 1e-9
+
+
 def main(argv=None):
     parser = build_parser()
     args = parser.parse_args(argv)
+    apply_timing(args, parser)
 
     if args.command == "wake":
         settle = None if args.settle_pct is None else args.settle_pct / 100
-        since = None if args.after_ns is None else args.after_ns * 1e-9
+        since = nanoseconds(args.after_ns)
 
         def measure(time, vd):
-            return measure_wake(time, vd, args.en_ns * 1e-9, args.period_ns * 1e-9, settle, since)
+            return measure_wake(time, vd, args.en_ns * 1e-9, args.period_ns * 1e-9, settle, since,
+                                nanoseconds(args.end_ns), nanoseconds(args.ready_ns))
+    elif args.command == "burst":
+        settle = None if args.settle_pct is None else args.settle_pct / 100
+
+        def measure(time, vd):
+            if args.bits == 0:
+                raise MeasureError("no bits to measure (--bits 0)")
+            start, ui = args.start_ns * 1e-9, args.ui_ps * 1e-12
+            figures, notes = measure_prbs(time, vd, start, ui, args.lead_bits, args.bits)
+            wake, wake_notes = measure_wake(time, vd, args.en_ns * 1e-9, 2 * ui, settle, end=start)
+            return {**figures, **wake}, notes + wake_notes
     else:
         def measure(time, vd):
             if args.bits == 0:

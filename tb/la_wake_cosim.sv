@@ -5,8 +5,8 @@
 `timescale 1ns / 1ps
 
 module la_wake_cosim (
-    input  logic [2:0] in,
-    output logic [2:0] out
+    input  logic [3:0] in,
+    output logic [3:0] out
 );
 
     logic pd;
@@ -15,14 +15,16 @@ module la_wake_cosim (
     // ports by its own rule. pd leaves inverted, so that the bridge's initial
     // zero reads as power-down before the first event.
     la_wake wake (
-        .clk   (in[2]),
-        .rst_n (in[1]),
-        .en    (in[0]),
-        .pd    (pd),
-        .fast  (out[1]),
-        .ready (out[0])
+        .clk      (in[3]),
+        .rst_n    (in[2]),
+        .en       (in[1]),
+        .rate     (in[0]),
+        .pd       (pd),
+        .fast     (out[2]),
+        .ready    (out[1]),
+        .rate_out (out[0])
     );
 
-    assign out[2] = ~pd;
+    assign out[3] = ~pd;
 
 endmodule

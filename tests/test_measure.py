@@ -393,3 +393,142 @@ def test_wake_after_record_end(capsys):
     assert status == 2
     assert figures == {}
     assert "no full period" in stderr
+
+
+# ------------------------------------------------------------------------------
+# Timing from the deck
+# ------------------------------------------------------------------------------
+
+def timing_file(tmp_path, text):
+    path = tmp_path / "timing.txt"
+    path.write_text(text)
+    return str(path)
+
+
+def test_prbs_timing_file(capsys, tmp_path):
+    timing = timing_file(tmp_path, "ui_ps = 800\nstart_ns = 2\n")
+    status, figures, stderr = run(capsys, ["prbs", "--timing", timing, "--bits", "127"], "prbs_clean_d0.dat")
+    assert status == 0, stderr
+    _, reference, _ = run(capsys, PRBS, "prbs_clean_d0.dat")
+    assert figures == reference
+
+
+def test_prbs_timing_half_ui(capsys, tmp_path):
+    # the same record read as 400 ps bits holds no PRBS7 at its bit centres
+    timing = timing_file(tmp_path, "ui_ps = 400\nstart_ns = 2\n")
+    status, figures, stderr = run(capsys, ["prbs", "--timing", timing], "prbs_clean_d0.dat")
+    assert status == 0, stderr
+    assert figures["bit_errors"] > 20
+
+
+@pytest.mark.parametrize("text, problem", [
+    ("",                           "empty"),
+    ("ui_ps 800\n",                "not 'name = value'"),
+    ("ui_ps = 800 ps\n",           "not 'name = value'"),
+    ("ui_ps = 800\nui_ps = 400\n", "twice"),
+    ("period_ns = 1.6\n",          "not one of"),
+    ("ui_ps = fast\n",             "not a valid value"),
+    ("ui_ps = -800\n",             "not a valid value"),
+])
+def test_timing_file_bad(capsys, tmp_path, text, problem):
+    timing = timing_file(tmp_path, text)
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["prbs", "--start-ns", "2", "--timing", timing,
+                      "--file", os.path.join(CASES, "prbs_clean_d0.dat")])
+    assert stop.value.code == 2
+    assert problem in capsys.readouterr().err
+
+
+def test_timing_file_missing(capsys, tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["prbs", "--start-ns", "2", "--timing", str(tmp_path / "none.txt"),
+                      "--file", os.path.join(CASES, "prbs_clean_d0.dat")])
+    assert stop.value.code == 2
+    assert "cannot read timing file" in capsys.readouterr().err
+
+
+def test_timing_given_twice(capsys, tmp_path):
+    timing = timing_file(tmp_path, "ui_ps = 800\nstart_ns = 2\n")
+    with pytest.raises(SystemExit) as stop:
+        measure.main(PRBS + ["--timing", timing, "--file", os.path.join(CASES, "prbs_clean_d0.dat")])
+    assert stop.value.code == 2
+    assert "both on the command line" in capsys.readouterr().err
+
+
+def test_start_needed(capsys):
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["prbs", "--file", os.path.join(CASES, "prbs_clean_d0.dat")])
+    assert stop.value.code == 2
+    assert "start_ns is needed" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Wake cut short, and ready
+# ------------------------------------------------------------------------------
+
+def test_wake_end_cuts_late_periods(capsys):
+    # the bad periods of wake_late60 start at 60 ns, after the cut at 50 ns
+    status, figures, stderr = run(capsys, WAKE + ["--end-ns", "50"], "wake_late60.dat")
+    assert status == 0, stderr
+    assert figures["wake_ns"] == pytest.approx(2.0, abs=0.01)
+    assert figures["periods"] < 25
+
+
+@pytest.mark.parametrize("end", ["5", "200"])
+def test_wake_end_outside(capsys, end):
+    status, figures, stderr = run(capsys, WAKE + ["--end-ns", end], "wake_late60.dat")
+    assert status == 2
+    assert figures == {}
+    assert "end" in stderr
+
+
+@pytest.mark.parametrize("ready, wake", [("40", 30.0), ("20", 18.0)])
+def test_wake_ready(capsys, ready, wake):
+    # wake_early40 holds its duty from 28 ns, 18 ns after en
+    status, figures, stderr = run(capsys, WAKE + ["--ready-ns", ready], "wake_early40.dat")
+    assert status == 0, stderr
+    assert figures["ready_delay_ns"] == pytest.approx(float(ready) - 10, abs=1e-9)
+    assert figures["wake_ns"] == pytest.approx(wake, abs=0.01)
+
+
+def test_wake_ready_outside(capsys):
+    status, figures, stderr = run(capsys, WAKE + ["--ready-ns", "5"], "wake_early40.dat")
+    assert status == 2
+    assert "outside the record" in stderr
+
+
+# ------------------------------------------------------------------------------
+# Burst
+# ------------------------------------------------------------------------------
+
+# Preamble of 800 ps periods from 12 ns, bad to 20 ns, then PRBS7 of 400 ps
+# bits from 44 ns with 7 lead-in bits; en at 10 ns
+BURST = ["burst", "--en-ns", "10", "--lead-bits", "7", "--settle-pct", "1"]
+
+
+def test_burst(capsys, tmp_path):
+    timing = timing_file(tmp_path, "ui_ps = 400\nstart_ns = 44\n")
+    status, figures, stderr = run(capsys, BURST + ["--timing", timing], "burst.dat")
+    assert status == 0, stderr
+    assert figures["wake_ns"] == pytest.approx(10.0, abs=0.01)
+    assert figures["settle_ns"] == pytest.approx(10.0, abs=0.01)
+    assert figures["periods"] == 39
+    assert figures["bit_errors"] == 0
+    assert figures["ddj_ui"] < 0.01
+    assert figures["vout_mvpp"] == pytest.approx(600, abs=1)
+
+
+def test_burst_wrong_ui(capsys):
+    # read as 200 ps bits, every preamble period is twice its expected length
+    # and the PRBS7 bits fall on the wrong grid
+    status, figures, stderr = run(capsys, BURST + ["--ui-ps", "200", "--start-ns", "44"], "burst.dat")
+    assert status == 0, stderr
+    assert figures["wake_ns"] == pytest.approx(33.2, abs=0.01)
+    assert figures["bit_errors"] > 20
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "missing.dat"])
+def test_burst_bad_record(capsys, name):
+    status, figures, stderr = run(capsys, BURST + ["--ui-ps", "400", "--start-ns", "44"], name)
+    assert status == 2
+    assert figures == {}

@@ -5,6 +5,9 @@
 
 .include ../../cells/perlim.spice
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=0
+
 * ------------------------------------------------------------------------------
 * Supplies, reference current, source and load
 * ------------------------------------------------------------------------------
@@ -13,6 +16,7 @@ vdd   vdd   0 {vdd}
 vbs   vbs   0 {vdd}
 vpd   pd    0 0
 vfast fast  0 0
+vrate rate  0 {rate*vdd}
 
 iset  nset  0 100u
 xps   nset  nset vbs vbs sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -23,7 +27,7 @@ rsp   cm    inp 50
 rsn   cm    inn 50
 rload outp  outn 100
 
-xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
+xdut inp inn vcm outp outn iref pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Table

@@ -9,6 +9,9 @@
 .include ../../cells/la_buf.spice
 .include ../../cells/la_dcoc.spice
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=0
+
 * ------------------------------------------------------------------------------
 * Supplies and reference current
 * ------------------------------------------------------------------------------
@@ -17,6 +20,7 @@ vdd   vdd   0 {vdd}
 vbs   vbs   0 {vdd}
 vpd   pd    0 0
 vfast fast  0 {vdd}
+vrate rate  0 {rate*vdd}
 
 iset  nset  0 100u
 xps   nset  nset vbs vbs sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -35,8 +39,8 @@ clp   outp  0    0.5p
 cln   outn  0    0.5p
 
 xterm inp inn vcm 0 la_term
-xbias iref pd fast vbg vbb vbd vref vcm pdi pdb fasti fastb vdd 0 la_bias
-xcore inp inn a3p a3n osp osn vbg vdd 0 la_core
+xbias iref pd fast rate vbg vbr vbb vbd vref vcm pdi pdb fasti fastb vdd 0 la_bias
+xcore inp inn a3p a3n osp osn vbg vbr vdd 0 la_core
 xbuf  a3p a3n outp outn vbb vdd 0 la_buf
 xdcoc a3p a3n corr_p corr_n vbd vref pdi pdb fasti fastb vdd 0 la_dcoc
 cw3p a3p 0 20f

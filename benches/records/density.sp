@@ -9,6 +9,9 @@
 .include @NETLIST@
 .include @ROOT@/cells/perlim.spice
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=0
+
 .param ui=800p period={2*ui} edge=150p swing_open=2.4 offset_open=120m
 .param cm_hold={vdd - 0.44}
 
@@ -22,6 +25,7 @@ vbs   vbs   0 {vdd}
 * Asleep until 20 ns, then fast settle until 200 ns
 vpd   pd    0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 vfast fast  0 pwl(0 0 20n 0 20.1n {vdd} 200n {vdd} 200.1n 0)
+vrate rate  0 {rate*vdd}
 
 iset  nset  0 200u
 xps   nset  nset vbs vbs sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=81.16 ps=81.16
@@ -62,8 +66,8 @@ clnn   outnn 0     0.5p
 * Macros
 * ------------------------------------------------------------------------------
 
-xpos inpp innp vcmp outpp outnp irefp pd fast vdd 0 perlim
-xneg inpn innn vcmn outpn outnn irefn pd fast vdd 0 perlim
+xpos inpp innp vcmp outpp outnp irefp pd fast rate vdd 0 perlim
+xneg inpn innn vcmn outpn outnn irefn pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -5,6 +5,9 @@
 
 .include ../../cells/perlim.spice
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=0
+
 * Stimulus timing in ns: en at 20, pd falling 24 later, fast held for 320.
 .param t_en=20n t_pd={t_en + 24n} t_fast={t_pd + 320n} edge=150p
 .param ui=800p period={2*ui} offset_sign=1 offset_open=40m swing_open=40m
@@ -18,6 +21,7 @@ vdd   vdd   0 {vdd}
 vbs   vbs   0 {vdd}
 vpd   pd    0 pwl(0 {pd_op*vdd} {t_pd} {pd_op*vdd} {t_pd + edge} 0)
 vfast fast  0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd} {t_fast} {vdd} {t_fast + edge} 0)
+vrate rate  0 {rate*vdd}
 
 * iref from a PMOS mirror on the bench supply
 iset  nset  0 100u
@@ -53,7 +57,7 @@ cln   outn  0    0.5p
 * Macro
 * ------------------------------------------------------------------------------
 
-xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
+xdut inp inn vcm outp outn iref pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Measurements

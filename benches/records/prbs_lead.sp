@@ -6,6 +6,9 @@
 .include ../../cells/perlim.spice
 .include ../../build/records/prbs7_lead.inc
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=0
+
 .param amp=5m
 
 * ------------------------------------------------------------------------------
@@ -16,6 +19,7 @@ vdd   vdd   0 {vdd}
 vbs   vbs   0 {vdd}
 vpd   pd    0 0
 vfast fast  0 pwl(0 {vdd} 500n {vdd} 500.15n 0)
+vrate rate  0 {rate*vdd}
 
 * iref from a PMOS mirror on the bench supply
 iset  nset  0 100u
@@ -42,7 +46,7 @@ cln   outn  0    0.5p
 * Macro
 * ------------------------------------------------------------------------------
 
-xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
+xdut inp inn vcm outp outn iref pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -5,6 +5,9 @@
 
 .include ../../cells/perlim.spice
 
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=0
+
 .param amp=20m
 
 * ------------------------------------------------------------------------------
@@ -15,6 +18,7 @@ vdd   vdd   0 {vdd}
 vbs   vbs   0 {vdd}
 vpd   pd    0 pwl(0 {vdd} 20n {vdd} 20.15n 0)
 vfast fast  0 pwl(0 0 20n 0 20.15n {vdd} 340n {vdd} 340.15n 0)
+vrate rate  0 {rate*vdd}
 
 iset  nset  0 100u
 xps   nset  nset vbs vbs sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -36,7 +40,7 @@ rload outp  outn 100
 clp   outp  0    0.5p
 cln   outn  0    0.5p
 
-xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
+xdut inp inn vcm outp outn iref pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Run

@@ -193,6 +193,41 @@ def wake_cases():
 
 
 # ------------------------------------------------------------------------------
+# Burst record
+# ------------------------------------------------------------------------------
+
+# A 1010 preamble of 800 ps periods from TOGGLE, the first ten at 60 % duty,
+# then PRBS7 of 400 ps bits from BURST_START with 7 lead-in bits, 200 ps late
+BURST_UI    = 400
+BURST_START = TOGGLE + 40 * 2 * BURST_UI
+BURST_LEAD  = 7
+
+
+def burst_record():
+    low, high = -WAKE_LEVEL, WAKE_LEVEL
+    points = [(0, low)]
+    rise = TOGGLE
+    for index in range(40):
+        fall = rise + round((0.6 if index < 10 else 0.5) * 2 * BURST_UI)
+        points += [(rise - WAKE_EDGE / 2, low), (rise + WAKE_EDGE / 2, high),
+                   (fall - WAKE_EDGE / 2, high), (fall + WAKE_EDGE / 2, low)]
+        rise += 2 * BURST_UI
+
+    period = lfsr_prbs7(127)
+    bits = [period[(index - BURST_LEAD) % 127] for index in range(BURST_LEAD + BITS + TAIL_BITS)]
+    previous = low
+    for index, bit in enumerate(bits):
+        level = high if bit else low
+        if level != previous:
+            crossing = BURST_START + 200 + index * BURST_UI
+            points += [(crossing - EDGE / 4, previous), (crossing + EDGE / 4, level)]
+        previous = level
+    end = BURST_START + len(bits) * BURST_UI
+    points.append((end + BURST_UI, previous))
+    return piecewise(points, end, step=BURST_UI)
+
+
+# ------------------------------------------------------------------------------
 # Malformed records
 # ------------------------------------------------------------------------------
 
@@ -221,7 +256,8 @@ def malformed_cases():
 
 def write_all(directory=HERE):
     names = []
-    for name, (times, values) in {**prbs_cases(), **wake_cases()}.items():
+    cases = {**prbs_cases(), **wake_cases(), "burst.dat": burst_record()}
+    for name, (times, values) in cases.items():
         write_record(os.path.join(directory, name), times, values)
         names.append(name)
     for name, text in malformed_cases().items():
