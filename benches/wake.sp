@@ -21,7 +21,8 @@
 
 * Step limit a third of the data edges, so that every edge holds three points
 .param edge_steps=3
-.csparam tmax={edge/(1 + change)/edge_steps}
+.param step_edge={edge/(1 + change)}
+.csparam tmax={step_edge/edge_steps}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference current

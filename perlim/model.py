@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import collections
 import json
 import math
 import os
@@ -31,6 +32,7 @@ DAMPING_GRID    = np.geomspace(0.2, 20.0, 801)
 LOOP_BLOCK      = 50           # time steps between integrator updates (100 ps)
 
 DECKS = ("macro", "open_loop")
+PLACEHOLDERS = ("@HEADER@", "@NETLIST@", "@ROOT@", "@RATE@", "@SUFFIX@")
 SPICE_FAIL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|interrupted due to error|"
                         r"simulation\(s\) aborted|Timestep too small|no such command")
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -38,6 +40,40 @@ VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 class ModelError(Exception):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Bit-rate settings
+# ------------------------------------------------------------------------------
+
+# rate is the level of the macro's rate pin. The 2.5 Gb/s setting keeps its
+# decks, records, parameter file and figures apart by its suffix.
+Setting = collections.namedtuple("Setting", "rate suffix ui_ps edge_ps")
+
+SETTINGS = {
+    0: Setting(rate=0, suffix="",     ui_ps=800.0, edge_ps=150.0),    # 1.25 Gb/s
+    1: Setting(rate=1, suffix="_2g5", ui_ps=400.0, edge_ps=75.0),     # 2.5 Gb/s
+}
+
+UNITS    = ("mv_per_us", "mv_per_v", "mvpp", "uvrms", "mhz", "khz", "hz", "pct", "db", "mv", "pf")
+UNITLESS = ("gain", "zeta", "slope")
+
+
+def setting_of(rate):
+    try:
+        return SETTINGS[rate]
+    except (KeyError, TypeError):
+        raise ModelError(f"no setting with rate {rate!r}") from None
+
+
+def figure_name(name, setting):
+    """The setting's suffix goes before the unit, or last where the figure has none."""
+    for unit in UNITS:
+        if name.endswith("_" + unit):
+            return f"{name[:-len(unit) - 1]}{setting.suffix}_{unit}"
+    if name.rsplit("_", 1)[-1] in UNITLESS:
+        return name + setting.suffix
+    raise ModelError(f"figure {name} ends in no known unit")
 
 
 def _finite(name, value, positive=False):
@@ -337,13 +373,17 @@ def sensitivity(ber_at, low=SEARCH_LOW, high=SEARCH_HIGH, target=BER_TARGET, rat
 # PRBS7 eye
 # ------------------------------------------------------------------------------
 
-def prbs_input(amplitude, step=TIME_STEP):
+def prbs_input(amplitude, step=TIME_STEP, ui_ps=stimulus.UI_PS, edge_ps=stimulus.EDGE_PS):
     """PRBS7 at the pins as the benches drive it, amplitude in Vpp."""
-    ui = stimulus.UI_PS * 1e-12
+    ui_ps = _finite("bit period", ui_ps, positive=True)
+    edge_ps = _finite("edge time", edge_ps, positive=True)
+    if not edge_ps < ui_ps:
+        raise ModelError(f"edges of {edge_ps:g} ps do not fit in a bit of {ui_ps:g} ps")
+    ui = ui_ps * 1e-12
     start = stimulus.START_NS * 1e-9
     end = start + (stimulus.LEAD_BITS + stimulus.BITS + measure.MAX_LATENCY + 1) * ui
     time = np.arange(0, end, step)
-    corners = np.array(stimulus.points())
+    corners = np.array(stimulus.points(ui_ps=ui_ps, edge_ps=edge_ps))
     return time, 0.5 * amplitude * np.interp(time, corners[:, 0] * 1e-12, corners[:, 1])
 
 
@@ -388,15 +428,15 @@ def half_eye(time, vd, start, ui, lead_bits, bits):
     return min(float(samples[ones].min()), float(-samples[~ones].max()))
 
 
-def prbs_half_eye(chain, loop, amplitude, step=TIME_STEP):
+def prbs_half_eye(chain, loop, amplitude, step=TIME_STEP, ui_ps=stimulus.UI_PS, edge_ps=stimulus.EDGE_PS):
     """Worst half-eye of PRBS7 through the chain in its offset loop, normal mode.
 
     The loop starts where it holds x3 with no data, as the PRBS benches start
     from the operating point.
     """
-    time, signal = prbs_input(amplitude, step)
+    time, signal = prbs_input(amplitude, step, ui_ps, edge_ps)
     output, _ = closed_loop(chain, loop, time, signal, step=step, initial=equilibrium(chain, loop))
-    return half_eye(time, output, stimulus.START_NS * 1e-9, stimulus.UI_PS * 1e-12,
+    return half_eye(time, output, stimulus.START_NS * 1e-9, ui_ps * 1e-12,
                     stimulus.LEAD_BITS, stimulus.BITS)
 
 
@@ -404,10 +444,10 @@ def prbs_half_eye(chain, loop, amplitude, step=TIME_STEP):
 # Wake
 # ------------------------------------------------------------------------------
 
-def wake_input(time, swing, offset, start):
+def wake_input(time, swing, offset, start, ui_ps=stimulus.UI_PS, edge_ps=stimulus.EDGE_PS):
     """1010 at swing Vpp and a DC offset at the pins, both from start on."""
-    bits = [1 - index % 2 for index in range(int(time[-1] / (stimulus.UI_PS * 1e-12)) + 2)]
-    corners = np.array(stimulus.points(bits))
+    bits = [1 - index % 2 for index in range(int(time[-1] / (ui_ps * 1e-12)) + 2)]
+    corners = np.array(stimulus.points(bits, ui_ps=ui_ps, edge_ps=edge_ps))
     data = 0.5 * swing * np.interp(time, corners[:, 0] * 1e-12, corners[:, 1])
     return np.where(time >= start, data + offset, 0.0)
 
@@ -465,18 +505,36 @@ def _section(parameters, name, keys):
     return {key: _finite(f"{name}.{key}", part[key]) for key in keys}
 
 
-def check_parameters(parameters):
+def _setting_section(parameters, rate):
+    """The setting that the parameters were fitted in, which must be the one expected.
+
+    A file with no setting section predates the 2.5 Gb/s setting and is taken
+    as 1.25 Gb/s, so it is refused where rate 1 is expected.
+    """
+    expected = setting_of(rate)
+    if "setting" not in parameters:
+        if expected.rate != 0:
+            raise ModelError(f"no 'setting' section, where rate {expected.rate} is expected")
+        return {"rate": 0}
+    found = _section(parameters, "setting", ("rate",))["rate"]
+    if found != expected.rate:
+        raise ModelError(f"fitted with rate {found:g}, not rate {expected.rate}")
+    return {"rate": expected.rate}
+
+
+def check_parameters(parameters, rate=0):
     """Every value that the model needs, as floats; ModelError names the first gap."""
     if not isinstance(parameters, dict):
         raise ModelError("parameters are not a table of values")
-    checked = {name: _section(parameters, name, CELL_KEYS) for name in CELL_NAMES}
+    checked = {"setting": _setting_section(parameters, rate)}
+    checked.update({name: _section(parameters, name, CELL_KEYS) for name in CELL_NAMES})
     checked["buffer"] = _section(parameters, "buffer", BUFFER_KEYS)
     checked["loop"] = _section(parameters, "loop", LOOP_KEYS)
     checked["macro"] = _section(parameters, "macro", MACRO_KEYS)
     return checked
 
 
-def load_parameters(path):
+def load_parameters(path, rate=0):
     try:
         with open(path, encoding="utf-8") as handle:
             text = handle.read()
@@ -487,7 +545,7 @@ def load_parameters(path):
     except json.JSONDecodeError as error:
         raise ModelError(f"{path}: not JSON (line {error.lineno}: {error.msg})") from None
     try:
-        checked = check_parameters(parameters)
+        checked = check_parameters(parameters, rate)
         build(checked)
     except ModelError as error:
         raise ModelError(f"{path}: {error}") from None
@@ -740,12 +798,35 @@ def printed_values(text):
 # Bench
 # ------------------------------------------------------------------------------
 
-def write_deck(name, folder, header, netlist, root):
-    with open(os.path.join(root, "benches", "model", f"{name}.sp"), encoding="ascii") as handle:
-        text = handle.read()
-    for key, value in (("@HEADER@", header), ("@NETLIST@", netlist), ("@ROOT@", root)):
+def write_deck(name, folder, header, netlist, root, setting):
+    """The deck of one setting in folder, with the records it will write cleared."""
+    source = os.path.join(root, "benches", "model", f"{name}.sp")
+    try:
+        with open(source, encoding="ascii") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ModelError(f"{source}: cannot read ({error.strerror})") from None
+
+    # A deck short of a placeholder would simulate the other setting, or
+    # overwrite its records, with no error from ngspice.
+    fills = dict(zip(PLACEHOLDERS, (header, netlist, root, str(setting.rate), setting.suffix)))
+    missing = [key for key in PLACEHOLDERS if key not in text]
+    if missing:
+        raise ModelError(f"{source} has no {', '.join(missing)}")
+    for key, value in fills.items():
         text = text.replace(key, value)
-    path = os.path.join(folder, f"model_{name}.sp")
+    records = re.findall(r"^\s*wrdata\s+(\S+)", text, re.MULTILINE)
+    if not records:
+        raise ModelError(f"{source} writes no records")
+    stray = [record for record in records if not record.endswith(f"{setting.suffix}.dat")]
+    if stray:
+        raise ModelError(f"{source}: {', '.join(stray)} would not be kept apart for rate {setting.rate}")
+
+    # stale records would stand in for a run that wrote none
+    for record in records:
+        if os.path.exists(os.path.join(folder, record)):
+            os.remove(os.path.join(folder, record))
+    path = os.path.join(folder, f"model_{name}{setting.suffix}.sp")
     with open(path, "w", encoding="ascii") as handle:
         handle.write(text)
     return path
@@ -774,17 +855,29 @@ def require(values, name, deck):
     return _finite(name, values[name])
 
 
-def fit(folder, macro_values, open_values):
-    """Model parameters from the records of both decks."""
-    macro = {name: require(macro_values, name, "macro.sp")
+def fit(folder, macro_values, open_values, setting):
+    """Model parameters of one setting from the records of both its decks."""
+    macro_deck = f"model_macro{setting.suffix}.sp"
+    open_deck = f"model_open_loop{setting.suffix}.sp"
+
+    def record(stem):
+        return os.path.join(folder, f"{stem}{setting.suffix}.dat")
+
+    # rate pin as simulated
+    for values, deck in ((macro_values, macro_deck), (open_values, open_deck)):
+        level = require(values, "rate_level", deck)
+        if abs(level - setting.rate) > 0.01:
+            raise ModelError(f"{deck} held rate at {level:.3g} of vdd, not {setting.rate}")
+
+    macro = {name: require(macro_values, name, macro_deck)
              for name in ("gain_db", "bw_hz", "noise_v", "noise_fmin_hz", "noise_fmax_hz")}
-    capacitance = require(open_values, "capacitance_f", "open_loop.sp")
+    capacitance = require(open_values, "capacitance_f", open_deck)
     if macro["gain_db"] < -100 or macro["bw_hz"] <= 0:
-        raise ModelError("macro.sp found no gain at 100 MHz or no -3 dB point")
+        raise ModelError(f"{macro_deck} found no gain at 100 MHz or no -3 dB point")
 
     # sections from the inter-cell nets
     names = ("vin", "va1", "va2", "va3", "vout", "vsense")
-    ac = read_table(os.path.join(folder, "model_ac.dat"), names)
+    ac = read_table(record("model_ac"), names)
     frequency = ac["scale"].real
     sections = {
         "x1": fit_two_pole("x1", frequency, ac["va1"] / ac["vin"]),
@@ -795,30 +888,32 @@ def fit(folder, macro_values, open_values):
     sense = fit_one_pole("sense", frequency, ac["vsense"] / ac["va3"], SENSE_LOW_HZ, SENSE_LOW_HZ)
 
     # limiters and OTAs from the DC transfers
-    dc = read_table(os.path.join(folder, "model_dc.dat"), ("vin", "va1", "va2", "va3", "vout"))
-    centre = read_table(os.path.join(folder, "model_dc_centre.dat"), ("vin", "va1", "va2", "va3", "vout", "ota"))
+    dc = read_table(record("model_dc"), ("vin", "va1", "va2", "va3", "vout"))
+    centre = read_table(record("model_dc_centre"), ("vin", "va1", "va2", "va3", "vout", "ota"))
     limiters = {}
     for name, (source, drain) in {"x1": ("vin", "va1"), "x2": ("va1", "va2"), "x3": ("va2", "va3"),
                                   "buffer": ("va3", "vout")}.items():
         limiters[name] = fit_limiter(name, dc[source], dc[drain], centre[source], centre[drain])
-    ota = read_table(os.path.join(folder, "model_dc_ota.dat"), ("va3", "ota"))
+    ota = read_table(record("model_dc_ota"), ("va3", "ota"))
     normal_ota = fit_transconductor("normal mode", np.concatenate([ota["va3"], centre["va3"]]),
                                     np.concatenate([ota["ota"], centre["ota"]]))
-    fast = read_table(os.path.join(folder, "model_dc_fast.dat"), ("va3", "ota"))
-    fast_centre = read_table(os.path.join(folder, "model_dc_fast_centre.dat"), ("va3", "ota"))
+    fast = read_table(record("model_dc_fast"), ("va3", "ota"))
+    fast_centre = read_table(record("model_dc_fast_centre"), ("va3", "ota"))
     fast_ota = fit_transconductor("fast mode", np.concatenate([fast["va3"], fast_centre["va3"]]),
                                   np.concatenate([fast["ota"], fast_centre["ota"]]))
 
     # correction and its range
-    held = read_table(os.path.join(folder, "model_correction.dat"), ("va1",))
+    held = read_table(record("model_correction"), ("va1",))
     gain = correction_gain(centre_slope("correction", held["scale"], held["va1"]),
                            centre_slope("x1", centre["vin"], centre["va1"]))
-    closed = read_table(os.path.join(folder, "model_range.dat"), ("vin", "va3"))
+    closed = read_table(record("model_range"), ("vin", "va3"))
     range_low, range_high = correction_range(closed["vin"], closed["va3"])
 
-    parameters = {name: {"gain": sections[name].gain, "f0_hz": sections[name].f0,
-                         "zeta": sections[name].zeta, "level_v": limiters[name].level,
-                         "slope": limiters[name].slope} for name in CELL_NAMES}
+    parameters = {"setting": {"rate": setting.rate}}
+    for name in CELL_NAMES:
+        parameters[name] = {"gain": sections[name].gain, "f0_hz": sections[name].f0,
+                            "zeta": sections[name].zeta, "level_v": limiters[name].level,
+                            "slope": limiters[name].slope}
     parameters["buffer"] = {"gain": buffer_pole.gain, "pole_hz": buffer_pole.pole,
                             "level_v": limiters["buffer"].level, "slope": limiters["buffer"].slope}
     # The loop holds the pins at minus the source offset, so the correction
@@ -841,7 +936,8 @@ def fit(folder, macro_values, open_values):
 # ------------------------------------------------------------------------------
 
 def figures(parameters):
-    """Bandwidth, noise and sensitivity of the model, with its parameters."""
+    """Bandwidth, noise and sensitivity of the model, with its parameters, named for its setting."""
+    setting = setting_of(parameters["setting"]["rate"])
     chain, loop = build(parameters)
     macro = parameters["macro"]
     gain = macro["gain_100mhz"]
@@ -849,7 +945,8 @@ def figures(parameters):
     bandwidth = chain.bandwidth()
 
     def ber_at(amplitude):
-        return ber(prbs_half_eye(chain, loop, amplitude) / gain, sigma)
+        half = prbs_half_eye(chain, loop, amplitude, ui_ps=setting.ui_ps, edge_ps=setting.edge_ps)
+        return ber(half / gain, sigma)
 
     result = {
         "bw_mhz":            bandwidth / 1e6,
@@ -888,7 +985,7 @@ def figures(parameters):
     result["correction_mv_per_v"] = loop.correction_gain * 1e3
     result["range_low_mv"] = loop.range_low * 1e3
     result["range_high_mv"] = loop.range_high * 1e3
-    return result
+    return {figure_name(name, setting): value for name, value in result.items()}
 
 
 def print_figures(values):
@@ -910,11 +1007,17 @@ def run_bench():
         if not os.path.exists(path):
             raise ModelError(f"{path} does not exist")
     root = os.getcwd()
-    values = [simulate(write_deck(name, folder, header, netlist, root), folder) for name in DECKS]
-    parameters = fit(folder, *values)
-    with open(os.path.join(folder, "model.json"), "w") as handle:
-        json.dump(parameters, handle, indent=2)
-    return figures(check_parameters(parameters))
+
+    # every setting from its own runs
+    result = {}
+    for setting in SETTINGS.values():
+        values = [simulate(write_deck(name, folder, header, netlist, root, setting), folder)
+                  for name in DECKS]
+        parameters = fit(folder, *values, setting)
+        with open(os.path.join(folder, f"model{setting.suffix}.json"), "w") as handle:
+            json.dump(parameters, handle, indent=2)
+        result.update(figures(check_parameters(parameters, setting.rate)))
+    return result
 
 
 def print_wake(source, by_label, correction=None):
@@ -967,9 +1070,13 @@ def build_parser():
     commands.add_parser("bench", help="simulate the macro through signoff's header and netlist, fit, "
                                       "and print the model's figures")
     figures_parser = commands.add_parser("figures", help="the model's figures from a parameter file")
-    figures_parser.add_argument("--params", required=True, help="model.json of a model bench run")
+    figures_parser.add_argument("--params", required=True,
+                                help="model.json or model_2g5.json of a model bench run")
+    figures_parser.add_argument("--rate", type=int, choices=sorted(SETTINGS), default=0,
+                                help="setting that the file was fitted in, 1 for 2.5 Gb/s")
 
-    wake_parser = commands.add_parser("wake", help="wake into a 1010 at 20 mVpp with an offset at the pins")
+    wake_parser = commands.add_parser("wake", help="wake into a 1010 at 20 mVpp with an offset at the pins, "
+                                                   "1.25 Gb/s setting")
     wake_parser.add_argument("--params", required=True, help="model.json of a model bench run")
     wake_parser.add_argument("--transistor", help="run folder of the wake bench, with wake_pos.dat "
                                                   "and wake_neg.dat, to measure beside the model")
@@ -990,7 +1097,7 @@ def main(argv=None):
         if args.command == "bench":
             print_figures(run_bench())
         elif args.command == "figures":
-            print_figures(figures(load_parameters(args.params)))
+            print_figures(figures(load_parameters(args.params, args.rate)))
         else:
             run_wake(args)
     except ModelError as error:

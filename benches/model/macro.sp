@@ -4,10 +4,13 @@
 * ==============================================================================
 
 * perlim/model.py fills in the paths of the header, the netlist and the
-* project before the run.
+* project, the setting and the suffix of the setting's records before the run.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/perlim.spice
+
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=@RATE@
 
 * ------------------------------------------------------------------------------
 * Supplies and reference current
@@ -17,6 +20,7 @@ vdd   vdd   0 {vdd}
 vbs   vbs   0 {vdd}
 vpd   pd    0 0
 vfast fast  0 0
+vrate rate  0 {rate*vdd}
 
 * iref from a PMOS mirror on the bench supply
 iset  nset  0 100u
@@ -44,7 +48,7 @@ cln   outn  0    0.5p
 * Macro
 * ------------------------------------------------------------------------------
 
-xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
+xdut inp inn vcm outp outn iref pd fast rate vdd 0 perlim
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -54,13 +58,14 @@ xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save inp inn outp outn vcm xdut.xcore.a1p xdut.xcore.a1n xdut.xcore.a2p xdut.xcore.a2n
+save inp inn outp outn vcm rate vdd xdut.xcore.a1p xdut.xcore.a1n xdut.xcore.a2p xdut.xcore.a2n
 + xdut.a3p xdut.a3n xdut.xdcoc.sense_p xdut.xdcoc.sense_n xdut.xdcoc.integ xdut.vref
 
 * Operating point
 op
 let vcm_v = v(vcm)
-print vcm_v
+let rate_level = v(rate) / v(vdd)
+print vcm_v rate_level
 if (vcm_v < 0.8) | (vcm_v > 1.9)
   echo "Error: operating point has vcm at $&vcm_v V"
 end
@@ -73,7 +78,7 @@ let va2 = v(xdut.xcore.a2p) - v(xdut.xcore.a2n)
 let va3 = v(xdut.a3p) - v(xdut.a3n)
 let vout = v(outp) - v(outn)
 let vsense = v(xdut.xdcoc.sense_p) - v(xdut.xdcoc.sense_n)
-wrdata model_ac.dat vin va1 va2 va3 vout vsense
+wrdata model_ac@SUFFIX@.dat vin va1 va2 va3 vout vsense
 
 * Gain and bandwidth, as the ac bench takes them
 let h = vout / vin
@@ -91,7 +96,7 @@ dc vdiff -150m 150m 2.5m
 let vin = v(inp) - v(inn)
 let va3 = v(xdut.a3p) - v(xdut.a3n)
 let integrator = v(xdut.xdcoc.integ) - v(xdut.vref)
-wrdata model_range.dat vin va3 integrator
+wrdata model_range@SUFFIX@.dat vin va3 integrator
 
 * Output noise. The noise analysis needs the save list cleared and keeps only
 * its spectra.

@@ -4,10 +4,13 @@
 * ==============================================================================
 
 * perlim/model.py fills in the paths of the header, the netlist and the
-* project before the run.
+* project, the setting and the suffix of the setting's records before the run.
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/perlim.spice
+
+* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
+.param rate=@RATE@
 
 .param fast_level=0
 
@@ -19,6 +22,7 @@ vdd   vdd   0 {vdd}
 vbs   vbs   0 {vdd}
 vpd   pd    0 0
 vfast fast  0 {fast_level*vdd}
+vrate rate  0 {rate*vdd}
 
 * iref from a PMOS mirror on the bench supply
 iset  nset  0 100u
@@ -45,7 +49,7 @@ cln   outn  0    0.5p
 * Macro with the integrator held
 * ------------------------------------------------------------------------------
 
-xdut inp inn vcm outp outn iref pd fast vdd 0 perlim
+xdut inp inn vcm outp outn iref pd fast rate vdd 0 perlim
 
 * vhold sets the integrator's voltage against vref and takes the current
 * that the OTAs push into it. At 0 V the correction is zero, as after a wake.
@@ -59,7 +63,7 @@ vhold xdut.xdcoc.integ xdut.vref dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save inp inn outp outn xdut.xcore.a1p xdut.xcore.a1n xdut.xcore.a2p xdut.xcore.a2n
+save inp inn outp outn rate vdd xdut.xcore.a1p xdut.xcore.a1n xdut.xcore.a2p xdut.xcore.a2n
 + xdut.a3p xdut.a3n vhold#branch
 
 * Under signoff's HSPICE compatibility mode every DC point starts with gmin
@@ -73,7 +77,9 @@ let va1 = v(xdut.xcore.a1p) - v(xdut.xcore.a1n)
 let va2 = v(xdut.xcore.a2p) - v(xdut.xcore.a2n)
 let va3 = v(xdut.a3p) - v(xdut.a3n)
 let vout = v(outp) - v(outn)
-wrdata model_dc.dat vin va1 va2 va3 vout
+wrdata model_dc@SUFFIX@.dat vin va1 va2 va3 vout
+let rate_level = mean(v(rate)) / mean(v(vdd))
+print rate_level
 
 * Slopes through zero
 dc vdiff -0.4m 0.4m 0.1m
@@ -83,18 +89,18 @@ let va2 = v(xdut.xcore.a2p) - v(xdut.xcore.a2n)
 let va3 = v(xdut.a3p) - v(xdut.a3n)
 let vout = v(outp) - v(outn)
 let ota = i(vhold)
-wrdata model_dc_centre.dat vin va1 va2 va3 vout ota
+wrdata model_dc_centre@SUFFIX@.dat vin va1 va2 va3 vout ota
 
 * Normal OTA over x3's swing
 dc vdiff -20m 20m 1m
 let va3 = v(xdut.a3p) - v(xdut.a3n)
 let ota = i(vhold)
-wrdata model_dc_ota.dat va3 ota
+wrdata model_dc_ota@SUFFIX@.dat va3 ota
 
 * Correction at x1 against the integrator voltage, the sweep's own scale
 dc vhold -20m 20m 10m
 let va1 = v(xdut.xcore.a1p) - v(xdut.xcore.a1n)
-wrdata model_correction.dat va1
+wrdata model_correction@SUFFIX@.dat va1
 
 * Integrating capacitance. At 10 MHz the loop's own current, which has a pole
 * near 1 MHz, adds under 1 % to that of the capacitor.
@@ -108,12 +114,12 @@ reset
 dc vdiff -20m 20m 1m
 let va3 = v(xdut.a3p) - v(xdut.a3n)
 let ota = i(vhold)
-wrdata model_dc_fast.dat va3 ota
+wrdata model_dc_fast@SUFFIX@.dat va3 ota
 
 dc vdiff -0.4m 0.4m 0.1m
 let va3 = v(xdut.a3p) - v(xdut.a3n)
 let ota = i(vhold)
-wrdata model_dc_fast_centre.dat va3 ota
+wrdata model_dc_fast_centre@SUFFIX@.dat va3 ota
 .endc
 
 .end
