@@ -158,7 +158,7 @@ AT_2G5 := --at rate=1 --at ui=400p --at edge=75p
 records-2g5: build
 	signoff sim benches/records/records.toml overload --corner ss_hot --samples 0 --at ui=400p --at edge=75p \
 	    --at rate=0,1 --out $(RECORDS)/overload_ss_hot
-	signoff sim benches/records/records.toml burst --corner ss_cold --samples 10 $(AT_2G5) --at data_start=460.8n \
+	-signoff sim benches/records/records.toml burst --corner ss_cold --samples 10 $(AT_2G5) --at data_start=460.8n \
 	    --out $(RECORDS)/burst_2g5_mismatch
 	signoff sim benches/records/records.toml rate_change --corner tt --samples 0 --at change=1 --at offset_open=40m \
 	    --out $(RECORDS)/rate_change_tt
@@ -180,7 +180,7 @@ density: build
 	    $(foreach corner,$(subst $(comma), ,$(DENSITY_CORNERS)),$(RECORDS)/density/spec/density/$(corner)) \
 	    > $(RECORDS)/density.rst
 	$(PYTHON) -m perlim.density table --corners $(DENSITY_CORNERS) \
-	    $(foreach corner,$(subst $(comma), ,$(DENSITY_CORNERS)),$(RECORDS)/density_2g5/spec/density/$(corner)_rate_1) \
+	    $(foreach corner,$(subst $(comma), ,$(DENSITY_CORNERS)),$(RECORDS)/density_2g5/spec/density/$(corner)_rate_1.0) \
 	    > $(RECORDS)/density_2g5.rst
 	cat $(RECORDS)/density.rst $(RECORDS)/density_2g5.rst
 

@@ -14,7 +14,9 @@ link at 1.25 Gb/s, built from the 1.8 V devices of sky130A. It takes the
 differential output of a transimpedance stage, DC-coupled into on-chip 50 ohm
 terminations, and drives CML data into a 100 ohm differential load. It
 resolves 4 mVpp at a bit-error ratio of 1e-12, takes a 1.2 Vpp overload
-without closing the eye, and sleeps at a few microamps between bursts.
+without closing the eye, and sleeps at a few microamps between bursts. A rate
+pin selects a faster setting for 2.5 Gb/s, in which each gain cell trades
+about 1.7 dB of gain for bandwidth through its active feedback.
 
 Three gain cells with active feedback after Galal and Razavi ("10Gb/s
 Limiting Amplifier and Laser/Modulator Driver in 0.18um CMOS Technology",
@@ -40,8 +42,8 @@ block distributes the reference current and powers every block down.
                |                                       |
                +-- la_dcoc: correction pair <-- OTAs <-+
                                                  ^ fast
-    iref --> la_bias --> tail bias lines, pd gating, vcm and loop references
-    en, clk, rst_n --> la_wake --> pd, fast, ready
+    iref --> la_bias --> tail bias lines, pd and rate gating, vcm and loop references
+    en, rate, clk, rst_n --> la_wake --> pd, fast, ready, rate (analog)
 
 The analog part is the subcircuit perlim in cells/perlim.spice, with the
 three gain cells drawn as la_core (layout/la_core.py). la_wake is
@@ -62,6 +64,8 @@ vcm          output     Termination centre tap near vdd - 0.44 V, decoupled by
 outp, outn   output     CML outputs, 50 ohm to vdd on chip
 iref         input      100 uA reference current, sunk while enabled
 en           input      Enable, asynchronous, active high
+rate         input      Setting, low for 1.25 Gb/s and high for 2.5 Gb/s,
+                        asynchronous, may change while enabled
 clk          input      125 MHz clock of the sequencer
 rst_n        input      Sequencer reset, asynchronous, active low
 ready        output     Offset loop released and data valid
@@ -74,10 +78,11 @@ ss_cold (iref_v of the ac bench at its operating point in run A of section 4,
 la_bias on its schematic). A reference source from vdd must therefore hold its 100 uA with
 0.46 V across it at 1.62 V.
 
-la_wake drives the analog part's pd (power-down, active high) and fast (fast
-settle, active high) pins. The ports of perlim are, in order, inp inn vcm
-outp outn iref pd fast vdd vss, and those of la_wake clk rst_n en pd fast
-ready.
+la_wake drives the analog part's pd (power-down, active high), fast (fast
+settle, active high) and rate pins, the last from its own register of the
+synchronised rate. The ports of perlim are, in order, inp inn vcm outp outn
+iref pd fast rate vdd vss, and those of la_wake clk rst_n en rate pd fast
+ready rate_out.
 
 3. Operating conditions
 =======================
@@ -92,7 +97,8 @@ Condition                      Value
 =============================  ==============================================
 Supply vdd                     1.62 V to 1.98 V
 Temperature                    -40 C to 85 C
-Data rate                      1.25 Gb/s, NRZ
+Data rate                      1.25 Gb/s with rate low, 2.5 Gb/s with rate
+                               high, NRZ
 Input                          DC-coupled from 50 ohm a side, at the common
                                mode of vcm
 Output load                    100 ohm differential and 0.5 pF a side
@@ -104,63 +110,89 @@ Clock clk                      125 MHz, 100 ps edges
 =============================
 
 The table below holds every row of the specification and the project's own
-rows, each with its limit and its worst figure over the five corners. Run A
-is the signoff run of signoff/perlim.toml at commit 0260269 (SIGNOFF PASS),
-which simulates the extraction of la_core with the schematics of the other
-blocks and la_wake co-simulated in Icarus. Run B is the signoff run of
-signoff/perlim_core.toml at the same commit (SIGNOFF PASS), on la_core alone.
-"Extracted" marks a transistor figure of run A, "model" a figure of the chain
-model fitted in run A, and "logic" a figure of la_wake's RTL in Icarus or of
-its routed layout. doc/corners.rst gives every corner.
+rows, each with its limit and its worst figure over the five corners in each
+setting. Run A is the signoff run of signoff/perlim.toml at commit d96cc07
+(SIGNOFF PASS, 45 of 45 rows and 4 of 4 planted faults), which simulates the
+extraction of la_core with the schematics of the other blocks and la_wake
+co-simulated in Icarus. The rows of the 2.5 Gb/s setting run the same benches
+with rate high, 400 ps bits and 75 ps edges, and integrate the noise up to
+2 GHz. Run B is the signoff run of signoff/perlim_core.toml at the same commit
+(SIGNOFF PASS), on la_core alone. "Extracted" marks a transistor figure of
+run A, "model" a figure of the chain model fitted in run A from each
+setting's own block runs, and "logic" a figure of la_wake's RTL in Icarus or
+of its routed layout. doc/corners.rst gives every corner, and the schematic
+beside the extraction.
 
-==========================================  =============  ==========  ===========  ==========  =====
-Parameter                                   Limit          Worst       At           Source      Run
-==========================================  =============  ==========  ===========  ==========  =====
-Gain at 100 MHz                             >= 40 dB       47.5 dB     ff_hot       extracted   A
--3 dB bandwidth                             >= 625 MHz     1210 MHz    ss_hot       extracted   A
--3 dB bandwidth, stretch                    >= 800 MHz     1210 MHz    ss_hot       extracted   A
-Input noise, 1 MHz to 1 GHz                 <= 200 uVrms   98.5 uVrms  ss_hot       extracted   A
-Eye, PRBS7 at 5 mVpp                        >= 400 mVpp    553 mVpp    ss_cold      extracted   A
-DDJ, PRBS7 at 5 mVpp                        <= 0.15 UI     0.020 UI    ss_hot       extracted   A
-Eye, PRBS7 at 1.2 Vpp                       >= 400 mVpp    551 mVpp    ss_cold      extracted   A
-DDJ, PRBS7 at 1.2 Vpp                       <= 0.15 UI     0.019 UI    ss_hot       extracted   A
-Bit errors, PRBS7 at 5 mVpp                 0              0           all          extracted   A
-Wake, en to duty within 45 % to 55 %        <= 500 ns      173.5 ns    ss_cold      extracted   A
-DDJ with mismatch, 10 samples               <= 0.15 UI     0.023 UI    tt           extracted   A
-Wake with mismatch, 5 samples               <= 500 ns      165.5 ns    tt           extracted   A
-Wake, 20 mV at the pins (own row)           <= 500 ns      176.7 ns    ss_cold      extracted   A
-DDJ of data after ready (own row)           <= 0.15 UI     0.052 UI    ss_cold      extracted   A
-Gain-cell peaking, x2 in la_core            <= 1 dB        0.45 dB     ss_cold      extracted   A
-Offset loop phase margin, normal            >= 60 deg      70.3 deg    ff_cold      extracted   A
-Offset loop phase margin, fast              >= 45 deg      51.5 deg    ff_cold      extracted   A
-Enabled power                               <= 65 mW       55.2 mW     tt           extracted   A
-Power-down current, vdd and iref            <= 10 uA       4.35 uA     tt           extracted   A
-Sensitivity at BER 1e-12                    <= 4 mVpp      1.91 mVpp   ss_hot       model       A
-Sensitivity, stretch                        <= 2 mVpp      1.91 mVpp   ss_hot       model       A
-Model bandwidth error                       <= 10 %        0.46 %      ss_cold      model       A
-Sequencer testbench mismatches              0              0                        logic       A
-Sequencer unknown outputs after reset       0              0                        logic       A
-Sequencer setup slack, slow and fast        >= 0 ns        2.19 ns                  logic       A
-Sequencer hold slack, slow and fast         >= 0 ns        0.155 ns                 logic       A
-Sequencer routing and antenna violations    0              0                        logic       A
-Bandwidth of la_core alone                  >= 625 MHz     1316 MHz    ss_hot       extracted   B
-DRC (Magic, KLayout) and LVS of la_core     clean, match   clean       .            layout      B
-==========================================  =============  ==========  ===========  ==========  =====
+==========================================  ==================  =================  =================  ==========  =====
+Parameter                                   Limit               1.25 Gb/s, worst   2.5 Gb/s, worst    Source      Run
+==========================================  ==================  =================  =================  ==========  =====
+Gain at 100 MHz                             >= 40 dB            46.5 dB ff_hot     42.0 dB ff_hot     extracted   A
+-3 dB bandwidth                             >= 625, 1250 MHz    1340 MHz ss_hot    1733 MHz ss_hot    extracted   A
+-3 dB bandwidth, stretch                    >= 800, 1750 MHz    1340 MHz ss_hot    1733 MHz ss_hot,   extracted   A
+                                                                                   missed
+Input noise, to 1 GHz and to 2 GHz          <= 200 uVrms        100.5 uVrms        136.7 uVrms        extracted   A
+                                                                ss_hot             ss_hot
+Eye, PRBS7 at 5 mVpp                        >= 400 mVpp         547 mVpp ss_cold   532 mVpp ss_cold   extracted   A
+DDJ, PRBS7 at 5 mVpp                        <= 0.15 UI          0.014 UI ss_hot    0.038 UI ss_hot    extracted   A
+Eye, PRBS7 at 1.2 Vpp                       >= 400 mVpp         546 mVpp ss_cold   548 mVpp ss_cold   extracted   A
+DDJ, PRBS7 at 1.2 Vpp                       <= 0.15 UI          0.013 UI ss_hot    0.130 UI ss_hot    extracted   A
+Bit errors, PRBS7 at 5 mVpp                 0                   0                  0                  extracted   A
+Wake, en to duty within 45 % to 55 %        <= 500 ns           168.7 ns ss_cold   188.0 ns ss_cold   extracted   A
+DDJ with mismatch, 10 samples at tt         <= 0.15 UI          0.019 UI           0.048 UI           extracted   A
+Wake with mismatch, 5 samples at tt         <= 500 ns           162.3 ns           .                  extracted   A
+Wake, 20 mV at the pins (own row)           <= 500 ns           171.9 ns ss_cold   .                  extracted   A
+DDJ of data after ready (own row)           <= 0.15 UI          0.046 UI ss_cold   0.071 UI ss_hot    extracted   A
+Rate change to ready and duty held (own)    <= 500 ns           .                  440.1 ns ss_cold   extracted   A
+Gain-cell peaking, x2 in la_core            <= 1 dB             0.48 dB ss_cold    0.97 dB ss_cold    extracted   A
+Offset loop phase margin, normal            >= 60 deg           70.3 deg ff_cold   78.8 deg ff_cold   extracted   A
+Offset loop phase margin, fast              >= 45 deg           51.6 deg ff_cold   64.9 deg ff_cold   extracted   A
+Enabled power, tt                           <= 65 mW            55.1 mW            56.5 mW            extracted   A
+Power-down current, vdd and iref, tt        <= 10 uA            7.09 uA            6.78 uA            extracted   A
+Sensitivity at BER 1e-12                    <= 4 mVpp           1.97 mVpp ss_hot   2.26 mVpp ss_hot   model       A
+Sensitivity, stretch                        <= 2 mVpp           1.97 mVpp ss_hot   2.26 mVpp ss_hot,  model       A
+                                                                                   missed
+Model bandwidth error                       <= 10 %             1.10 % ss_cold     1.98 % ff_cold     model       A
+Sequencer testbench mismatches              0                   0                                     logic       A
+Sequencer unknown outputs after reset       0                   0                                     logic       A
+Sequencer setup slack, slow and fast        >= 0 ns             2.174 ns                              logic       A
+Sequencer hold slack, slow and fast         >= 0 ns             0.156 ns                              logic       A
+Sequencer routing and antenna violations    0                   0                                     logic       A
+Bandwidth of la_core alone                  >= 625 MHz          1462 MHz ss_hot                       extracted   B
+DRC (Magic, KLayout) and LVS of la_core     clean, match        clean, match                          layout      B
+==========================================  ==================  =================  =================  ==========  =====
 
 The input noise is the output noise of .noise over the pin gain at 100 MHz.
 ngspice's devices make no noise in a transient, so the sensitivity takes the
 noise from .noise and the eye from the model's PRBS7 run. The wake rows use a
 1010 at 20 mVpp at the pins over a source offset of 10 mV (5 mV at the pins),
-or 40 mV for the own row, in both signs, and the own DDJ row measures PRBS7 at
+or 40 mV for the own row, in both signs, and the own DDJ rows measure PRBS7 at
 5 mVpp from the eighth bit after ready rises, after a wake into a 1010
-preamble at 20 mVpp with 20 mV at the pins. Typical figures at tt in run A
-are 49.6 dB of gain, 1471 MHz of bandwidth, 83.7 uVrms of input noise,
-681 mVpp of eye at 5 mVpp and 152.7 ns of wake.
+preamble at 20 mVpp with 20 mV at the pins. In the 2.5 Gb/s setting one such
+burst run gives both the wake and the DDJ, with the preamble at 2.5 Gb/s.
+The rate change starts settled at 1.25 Gb/s with a 1010 at 20 mVpp and
+20 mV at the pins, raises rate and halves the 1010's bit on the same edge, and
+is timed from that edge to ready high with the duty held within 45 % to 55 %.
+Typical figures at tt in run A are 48.7 dB and 43.6 dB of gain, 1635 MHz and
+2114 MHz of bandwidth, 84.9 uVrms and 118.8 uVrms of input noise, and 675 mVpp
+and 626 mVpp of eye at 5 mVpp, in the 1.25 Gb/s and 2.5 Gb/s settings.
+
+The 2.5 Gb/s setting meets every limit, but not the aims of its plan at the
+slow corners. Its DDJ at 1.2 Vpp is 0.130 UI at ss_hot and 0.111 UI at
+ss_cold against an aim of 0.06 UI, because x3's output recovers from overload
+through the buffer's input capacitance (design notes, section 1.8). Its
+bandwidth misses the 1750 MHz stretch by 17 MHz at ss_hot, and its sensitivity
+the 2 mVpp stretch at ss_hot. At the crossed corners of low resistors at
+1.62 V, which the sign-off's corners do not reach, its gain falls to 36.7 dB
+to 38.4 dB and its eye at 5 mVpp to 299 mVpp to 346 mVpp, and with high
+resistors at ff, 1.98 V and -40 C the gain cell peaks by 1.34 dB
+(crossed-corner record, design notes section 4). With mismatch at ss_cold two
+of ten burst samples pass 0.15 UI (section 3.11). These stand in
+signoff/pending.
 
 Every res_high_po of the macro is a set of parallel strips. Through a wake
 into a 1010 at 1.2 Vpp at the five corners the highest current density in
-any strip is 219 uA/um (density record of commit fe2e80f, ``make density``),
-within the 500 uA/um over which the kit models the resistor.
+any strip is @DENSITY@ (density record, ``make density``), within the 500 uA/um
+over which the kit models the resistor.
 
 5. Sequencer timing
 ===================
@@ -170,8 +202,16 @@ after the synchronised en rises it clears pd and asserts fast, holds fast for
 N_FAST = 52 clock cycles (416 ns at 125 MHz) and then clears fast and asserts
 ready on the same edge. When the synchronised en falls, the next edge sets pd
 and clears fast and ready, also during the count. rst_n low sets pd and
-clears fast, ready and the synchroniser at once. Its timing at 125 MHz is
-given below.
+clears fast, ready, the rate register and both synchronisers at once.
+
+rate passes through two flip-flops of its own, and a register on the gated
+clock takes it and drives the analog rate pin. The register takes the
+synchronised rate on the edge that clears pd. While enabled, the edge that
+takes a change of rate also clears ready and asserts fast, and the count runs
+again from zero, so no bit is marked valid while the bias lines move. A
+change on the edge where the count would end restarts it, so ready never
+rises less than a full count after the setting last moved. In sleep the
+register is cleared. The timing at 125 MHz is given below.
 
 ==================================  ======================  =====================
 Interval                            Value                   Source
@@ -181,66 +221,79 @@ en rising to pd falling             2 to 3 periods          seq_bench
 pd falling to fast falling          52 periods (416 ns)     seq_bench
 fast falling to ready rising        0 (same edge)           seq_bench
 en falling to pd rising             2 to 3 periods          seq_bench
+rate edge to rate pin, ready        2 to 3 periods          seq_bench
+falling and fast rising
+rate edge to ready rising           54 to 55 periods        seq_bench
+                                    (432 ns to 440 ns)
 en to pd in the wake bench          24.2 ns                 run A, worst phase
 en to fast falling, wake bench      440.3 ns                run A
+rate edge to ready and the duty     440.1 ns                run A, ss_cold
+held, rate_change bench
 Bias settled after pd falls         10.8 ns to 13.5 ns      run A
 ==================================  ======================  =====================
 
-Data that follow a wake must keep a balanced pattern, such as the 1010
-preamble of the wake row, until ready rises, because the fast loop crosses
-over at 13 MHz to 19 MHz and would follow unbalanced data. The counter and
-output registers are clocked through a latch-based clock gate that closes
-once pd is set, so only the two synchroniser flip-flops see clk in sleep.
+Data that follow a wake or a change of rate must keep a balanced pattern,
+such as the 1010 preamble of the wake row, until ready rises, because the
+fast loop crosses over at 8 MHz to 19 MHz and would follow unbalanced data.
+The counter and output registers are clocked through a latch-based clock
+gate that closes once pd is set, so only the four synchroniser flip-flops of
+en and rate see clk in sleep.
 
-la_wake maps to 39 cells of sky130_fd_sc_hd in Yosys, the netlist that the
-power bench simulates, and the flow routes it in a 50 um by 50 um die with 63
-logic cells. The flow's timing at the slow (ss, 100 C, 1.60 V) and fast (ff,
--40 C, 1.95 V) corners with a 5 % derate leaves 2.19 ns of setup slack, on
-the clock gate's enable, and 0.155 ns of hold slack, on the synchroniser.
+la_wake maps to 45 cells of sky130_fd_sc_hd in Yosys, the netlist that the
+power bench simulates, and the flow routes it in a 50 um by 50 um die with
+69 logic cells. The flow's timing at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) corners with a 5 % derate leaves 2.174 ns of setup slack
+and 0.156 ns of hold slack.
 
 6. Power-down
 =============
 
 With pd set every tail, mirror and reference of the analog part carries no
-current, the iref path and the vcm feed are open, and the integrating
-capacitor is shorted, so every wake starts from zero correction. In run A the
-power bench simulates la_wake's synthesised netlist on the kit's cell SPICE
-with clk running at 125 MHz while the macro sleeps, and reads the figures
-below at tt over ten clock periods from 72 ns after pd rises.
+current, the iref path and the vcm feed are open, vbr is held at vss, and the
+integrating capacitor is shorted, so every wake starts from zero correction.
+In run A the power bench simulates la_wake's synthesised netlist on the kit's
+cell SPICE with clk running at 125 MHz while the macro sleeps, and reads the
+figures below at tt over ten clock periods from 72 ns after pd rises, with the
+host's rate pin held low and held high.
 
-==================================  =========
-Figure                              tt
-==================================  =========
-vdd and iref together (ipd_ua)      4.35 uA
-la_wake's share                     3.45 uA
-Enabled power (pon_mw)              55.2 mW
-==================================  =========
+==================================  =========  =========
+Figure                              rate low   rate high
+==================================  =========  =========
+vdd and iref together (ipd_ua)      7.09 uA    6.78 uA
+la_wake's share                     6.18 uA    5.88 uA
+Enabled power (pon_mw)              55.1 mW    56.5 mW
+==================================  =========  =========
 
-The analog part's own current is still falling in that window, by about
-0.5 uA to its final value. The figure leaves out the current that the clock's
-driver spends on la_wake's clock input (near 1.6 uA from that driver's own
-supply) and the drain junctions of la_wake's cells, which the kit's cell
-netlists do not carry (design notes, section 3.8).
+The synchroniser of rate adds two flip-flops on the free-running clock, and
+with it la_wake's share rose from 3.45 uA to 6.18 uA. The analog part's own
+current is still falling in that window, by about 0.5 uA to its final value.
+The figure leaves out the current that the clock's driver spends on
+la_wake's clock input and the drain junctions of la_wake's cells, which the
+kit's cell netlists do not carry (design notes, section 3.8).
 
 7. Curves
 =========
 
 The curves below come from run A and were drawn by perlim/plots.py (``make
-plots``). The gain against frequency at the five corners:
+plots``). The gain against frequency at the five corners, in each setting:
 
 .. image:: gain_corners.png
 
-The eyes of PRBS7 at 5 mVpp and 1.2 Vpp at ss_cold, the corner with the
-smallest eye, 127 bits each:
+The eyes of PRBS7 at 5 mVpp and 1.2 Vpp at 1.25 Gb/s at ss_cold, the corner
+with the smallest eye, 127 bits each:
 
 .. image:: eyes.png
+
+The same at 2.5 Gb/s at ss_hot, the corner with the largest jitter at 1.2 Vpp:
+
+.. image:: eyes_2g5.png
 
 The wake at ss_cold with 5 mV of offset at the pins in both signs, with the
 duty of every period of the 1010 at 20 mVpp and the window of the wake row:
 
 .. image:: wake.png
 
-The drawn gain-cell chain la_core, 193.2 um by 68.9 um, with x1 at the left,
+The drawn gain-cell chain la_core, 193.2 um by 69.7 um, with x1 at the left,
 drawn by layout/plot.py from the layout that ``make build`` writes:
 
 .. image:: la_core_layout.png
@@ -248,10 +301,10 @@ drawn by layout/plot.py from the layout that ``make build`` writes:
 8. Open items
 =============
 
-Every row of the specification is met at the five corners. The items below
-are budgets of the design plan that are not met, and they stand in
-signoff/pending with their analysis and attempts, beside the blocks not drawn
-yet and the 2.5 Gb/s setting.
+Every row of the specification and every own row of both settings is met at
+the five corners. The items below are budgets and aims of the design plan
+that are not met, and they stand in signoff/pending with their analysis and
+attempts, beside the blocks not drawn yet.
 
 =======================  ====================================================
 Item                     State
@@ -262,9 +315,19 @@ end of fast mode         hold a duty within 49 % to 51 % by 352 ns after en.
                          Over ten mismatch samples four settle in time in
                          both signs, and the duty when fast falls spreads
                          from 48.8 % to 51.6 %, because the fast loop
-                         settles on its own mismatch offset.
+                         settles on its own mismatch offset. At 2.5 Gb/s
+                         the same spread (48.8 % to 52.7 %) gives two of ten
+                         burst samples over 0.15 UI at ss_cold.
 Drift after fast mode    The duty of a 1010 moves by 0.7 % to 1.1 % over the
                          microsecond after fast falls, most likely because
                          the normal loop settles on another null than the
                          fast one when data are present.
+Overload jitter at       0.130 UI at ss_hot and 0.111 UI at ss_cold at
+2.5 Gb/s                 1.2 Vpp against an aim of 0.06 UI, set by x3's
+                         recovery into the buffer's input.
+2.5 Gb/s setting at      36.7 dB to 38.4 dB of gain and 299 mVpp to
+crossed corners          346 mVpp of eye at 5 mVpp with low resistors at
+                         1.62 V, and 1.34 dB of cell peaking with high
+                         resistors at ff, 1.98 V, -40 C, corners that the
+                         sign-off does not reach.
 =======================  ====================================================

@@ -122,9 +122,9 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - la_wake clocks its counter and output registers through a
        latch-based clock gate that the synchronised en opens and that closes
        after pd is set. The power bench simulates la_wake's Yosys netlist on
-       the kit's cell SPICE with clk running, and ipd_ua counts it: 4.35 uA
-       at tt, of which 3.45 uA is the sequencer's (signoff run at commit
-       0260269).
+       the kit's cell SPICE with clk running, and ipd_ua counts it: 7.09 uA
+       at tt, of which 6.18 uA is the sequencer's with its rate synchroniser
+       (signoff run at commit d96cc07).
      - power at tt, and seq_bench, which fails on any gated clock edge in
        sleep.
    * - R3
@@ -169,8 +169,9 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - A capacitance-only extraction hides the vss drop under the tails.
      - moderate
      - Each tail row drops into its own part of a 7 um vss rail of met1 to
-       met4, and layout/la_core.py prints the worst tail-source drop, 1.27 mV
-       with vss taken at the middle of the bottom rail.
+       met4, and layout/la_core.py prints the worst tail-source drop, 1.33 mV
+       (1.37 mV with rate high) with vss taken at the middle of the bottom
+       rail.
      - The figure printed by ``make build``.
    * - 14
      - A wake comparison in the model bench would take CI past 30 minutes.
@@ -226,11 +227,12 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - Small data after a wake at 2.5 Gb/s have no row, and the residual,
        the drift and the data's own DDJ add past 0.15 UI.
      - serious
-     - An own burst row in the faster setting at tt, ss_cold and ss_hot, with
-       a budget of 1.1 % of duty for residual and drift together. Not built
-       yet: it comes with the 2.5 Gb/s setting, which stands in
-       signoff/pending.
-     - burst_2g5, once built, and a mismatch record of it at ss_cold.
+     - Own rows burst_ddj_2g5 and wake_2g5 in the faster setting at tt,
+       ss_cold and ss_hot, both signs, from one burst run whose preamble and
+       data run at 2.5 Gb/s. The burst deck takes the bit period, edges and
+       start of the data as parameters, so the rows reuse it through `at`.
+     - burst_ddj_2g5 and wake_2g5 (signoff run at commit d96cc07: 0.071 UI at ss_hot and 188.0 ns at ss_cold at worst), and the mismatch record of the
+       burst at ss_cold (design notes, section 3.11).
    * - 20
      - The fast loop's three unmet budgets (settling within fast mode, drift
        after it, margin at sf, 1.62 V, -40 C) have three causes, which one
@@ -255,19 +257,24 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        for a clock while vbr moves, and a change on the last edge of the count
        would pulse ready.
      - moderate
-     - The rate pin comes from a gated register that takes the change on the
-       edge that clears ready and raises fast, and a change at the end of the
-       count restarts it. Not built yet: it comes with the 2.5 Gb/s setting.
-     - seq_bench, once it covers rate.
+     - The rate pin comes from a register on the gated clock that takes the
+       change on the edge that clears ready and raises fast, and a change at
+       the end of the count restarts it. In sleep it is cleared, and only the
+       synchronisers see the clock.
+     - seq_bench, which moves rate while ready, during the count, on the
+       count's last edge, in sleep and during reset, and checks that ready is
+       low whenever the rate pin differs from its value when ready last rose
+       and never rises less than a full count after fast; rate_change at
+       ss_cold (440.1 ns at commit d96cc07) and at tt as a record.
    * - 22
      - The faster setting's runs would take the sign-off to 165 to 210
        CPU-minutes, twice the plan's estimate.
      - serious
      - The 2.5 Gb/s burst run gives that setting's wake figure, rate_change
-       runs at ss_cold in CI and at tt as a record, and each landing records
-       the wall and CPU time of its sign-off. The 2.5 Gb/s runs are not built
-       yet.
-     - The sign-off times in the README, recorded at each landing.
+       runs at ss_cold in CI and at tt as a record, the step limit of the
+       faster runs was checked at half (design notes, section 3.10), and each
+       landing records the wall and CPU time of its sign-off by bench.
+     - The CPU table of design notes section 5.1 and the README: 76.7 CPU-minutes at commit d96cc07 beside 45.7 at commit 668b52d, run side by side.
    * - 23
      - A termination row on bandwidth cannot see the termination, and a
        buffer bench driven from a source in place of x3 would put an ideal
@@ -282,9 +289,10 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - Model parameters fitted in the 1.25 Gb/s setting would miss the
        faster setting's bandwidth by 17 %.
      - moderate
-     - The model bench fits each setting from its own block runs. Not built
-       yet: it comes with the 2.5 Gb/s setting.
-     - model_agreement_2g5, once built.
+     - The model bench runs its block .ac, .dc and .noise in both settings and
+       fits each from its own runs, and refuses a parameter file fitted at the
+       other setting.
+     - model_agreement_2g5 and sensitivity_2g5 at every corner (at commit d96cc07 1.98 % and 2.26 mVpp at worst).
    * - S1
      - A plain transient of the macro with 75 ps data edges stopped with
        "timestep too small" at a data breakpoint.
@@ -299,7 +307,10 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
        40 dB of the gain row.
      - serious
      - The buffer pair doubled in width (w=400), which adds about 2.4 dB of
-       gain outside the offset loop and leaves its loop gain unchanged.
+       gain outside the offset loop and leaves its loop gain unchanged. It
+       came back to w=300 for the 2.5 Gb/s setting, whose overload jitter
+       its input capacitance set, which leaves 40.7 dB there on la_core's
+       extraction.
      - ac in the crossed-corner record.
    * - C2
      - sf at 1.62 V and -40 C: the fast-mode phase margin fell to 22 degrees,

@@ -354,6 +354,24 @@ def _count(text):
     return value
 
 
+def _records(command, label_help):
+    command.add_argument("--file", required=True, action="append",
+                         help="wrdata record with columns time and vd; repeat with --label for several")
+    command.add_argument("--label", action="append", default=[], help=label_help)
+
+
+def _prbs_options(command):
+    command.add_argument("--ui-ps", type=_positive, help="unit interval in ps (default 800)")
+    command.add_argument("--start-ns", type=float, help="start of input bit 0 in ns")
+    command.add_argument("--lead-bits", type=_count, help="bits before the measured ones (default 16)")
+    command.add_argument("--bits", type=_count, default=PRBS7_PERIOD, help="measured bits")
+
+
+def _timing(command, names):
+    command.add_argument("--timing", help="file of 'name = value' lines from the deck, giving any of "
+                                          + names)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m perlim.measure",
@@ -364,25 +382,15 @@ def build_parser():
         "prbs", help="eye amplitude, data-dependent jitter and bit errors of PRBS7",
         description="The record must run from the first measured bit to "
                     "start + (lead-bits + bits + 8) UI.")
-    prbs.add_argument("--file", required=True, action="append",
-                      help="wrdata record with columns time and vd; repeat with --label for several")
-    prbs.add_argument("--label", action="append", default=[],
-                      help="name of each record, giving ddj_LABEL_ui and the like; the plain "
-                           "figures are then the worst")
-    prbs.add_argument("--ui-ps", type=_positive, help="unit interval in ps (default 800)")
-    prbs.add_argument("--start-ns", type=float, help="start of input bit 0 in ns")
-    prbs.add_argument("--lead-bits", type=_count, help="bits before the measured ones (default 16)")
-    prbs.add_argument("--bits", type=_count, default=PRBS7_PERIOD, help="measured bits")
-    prbs.add_argument("--timing", help="file of 'name = value' lines from the deck, giving any of "
-                                       "ui_ps, start_ns and lead_bits")
+    _records(prbs, "name of each record, giving ddj_LABEL_ui and the like; the plain figures "
+                   "are then the worst")
+    _prbs_options(prbs)
+    _timing(prbs, "ui_ps, start_ns and lead_bits")
 
     wake = commands.add_parser(
         "wake", help="time from en until the 1010 output duty cycle holds",
         description="The record must run to at least en + 4 periods.")
-    wake.add_argument("--file", required=True, action="append",
-                      help="wrdata record with columns time and vd; repeat with --label for several")
-    wake.add_argument("--label", action="append", default=[],
-                      help="name of each record, giving wake_LABEL_ns; wake_ns is then the worst")
+    _records(wake, "name of each record, giving wake_LABEL_ns; wake_ns is then the worst")
     wake.add_argument("--en-ns", type=float, help="time en is asserted in ns")
     wake.add_argument("--period-ns", type=_positive, help="pattern period in ns (default 1.6)")
     wake.add_argument("--settle-pct", type=_positive,
@@ -393,26 +401,18 @@ def build_parser():
                       help="measure only up to this time, where the 1010 gives way to other data")
     wake.add_argument("--ready-ns", type=float,
                       help="time ready rose; wake_ns is then no earlier than ready")
-    wake.add_argument("--timing", help="file of 'name = value' lines from the deck, giving any of "
-                                       "en_ns, period_ns, after_ns, end_ns and ready_ns")
+    _timing(wake, "en_ns, period_ns, after_ns, end_ns and ready_ns")
 
     burst = commands.add_parser(
         "burst", help="wake into a 1010 preamble, then PRBS7: the wake and the PRBS7 figures",
         description="The preamble runs from before en to start, at a period of two bits, and "
                     "PRBS7 follows from start as for prbs.")
-    burst.add_argument("--file", required=True, action="append",
-                       help="wrdata record with columns time and vd; repeat with --label for several")
-    burst.add_argument("--label", action="append", default=[],
-                       help="name of each record, as for prbs and wake")
-    burst.add_argument("--ui-ps", type=_positive, help="unit interval in ps (default 800)")
-    burst.add_argument("--start-ns", type=float, help="start of the first PRBS7 bit in ns")
-    burst.add_argument("--lead-bits", type=_count, help="PRBS7 bits before the measured ones (default 16)")
-    burst.add_argument("--bits", type=_count, default=PRBS7_PERIOD, help="measured bits")
+    _records(burst, "name of each record, as for prbs and wake")
+    _prbs_options(burst)
     burst.add_argument("--en-ns", type=float, help="time en is asserted in ns")
     burst.add_argument("--settle-pct", type=_positive,
                        help="also give settle_ns for a preamble duty within 50 %% +- this")
-    burst.add_argument("--timing", help="file of 'name = value' lines from the deck, giving any of "
-                                        "ui_ps, start_ns, lead_bits and en_ns")
+    _timing(burst, "ui_ps, start_ns, lead_bits and en_ns")
     return parser
 
 

@@ -24,6 +24,11 @@ EN      = 20e-9
 SIZE    = (6.4, 3.6)
 DPI     = 100
 
+# Run folders of the 2.5 Gb/s rows, named by signoff after their parameters
+AC_2G5   = "_rate_1"
+PRBS_2G5 = "_edge_75p_rate_1_ui_400p"
+UI_2G5   = 400e-12
+
 
 class PlotError(Exception):
     pass
@@ -73,28 +78,30 @@ def printed_figure(folder, name):
 # ------------------------------------------------------------------------------
 
 def plot_gain(run, out):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        frequency, gain = read_columns(run_folder(run, "ac", corner) / "ac_gain.dat", 2)
-        axes.semilogx(frequency / 1e6, gain, label=corner)
-    axes.set_xlim(1, 1e4)
-    axes.set_ylim(0, 60)
-    axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("Differential gain (dB)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(loc="lower left")
+    figure, panels = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]), sharey=True)
+    for axes, suffix, title in zip(panels, ["", AC_2G5], ["1.25 Gb/s setting", "2.5 Gb/s setting"]):
+        for corner in CORNERS:
+            frequency, gain = read_columns(run_folder(run, "ac", corner + suffix) / "ac_gain.dat", 2)
+            axes.semilogx(frequency / 1e6, gain, label=corner)
+        axes.set_xlim(1, 1e4)
+        axes.set_ylim(0, 60)
+        axes.set_title(title)
+        axes.set_xlabel("Frequency (MHz)")
+        axes.grid(True, which="both", alpha=0.3)
+    panels[0].set_ylabel("Differential gain (dB)")
+    panels[0].legend(loc="lower left")
     return save(figure, out / "gain_corners.png")
 
 
-def fold_eye(record, lead, bits):
+def fold_eye(record, lead, bits, ui=UI):
     """Traces of two UI, centred on the data eye, of the measured bits."""
     time, vd = read_waveform(str(record))
-    first = START + lead * UI
-    latency = estimate_latency(time, vd, first)
+    first = START + lead * ui
+    latency = estimate_latency(time, vd, first, ui)
     traces = []
     for index in range(bits):
-        begin = first + latency + (index - 0.5) * UI
-        grid = begin + np.linspace(0, 2 * UI, 161)
+        begin = first + latency + (index - 0.5) * ui
+        grid = begin + np.linspace(0, 2 * ui, 161)
         if grid[-1] > time[-1]:
             break
         traces.append(np.interp(grid, time, vd))
@@ -103,27 +110,27 @@ def fold_eye(record, lead, bits):
     return np.linspace(-1, 1, 161), np.array(traces)
 
 
-def estimate_latency(time, vd, first):
+def estimate_latency(time, vd, first, ui=UI):
     """Phase of the output edges against the input bit boundaries, plus one UI."""
     mask = time >= first
     edges, _ = crossings(time[mask], vd[mask], hysteresis_threshold(vd, mask))
     if edges.size == 0:
         raise PlotError("the record has no edges")
-    phase = np.angle(np.mean(np.exp(2j * np.pi * (edges - first) / UI))) / (2 * np.pi) * UI
-    return (phase % UI) + UI
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (edges - first) / ui))) / (2 * np.pi) * ui
+    return (phase % ui) + ui
 
 
-def plot_eyes(run, out, corner):
+def plot_eyes(run, out, corner, suffix="", ui=UI, name="eyes.png", rate="1.25 Gb/s"):
     figure, panels = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]), sharey=True)
     for axes, bench, title in zip(panels, ["prbs_small", "prbs_large"], ["5 mVpp", "1.2 Vpp"]):
-        phase, traces = fold_eye(run_folder(run, bench, corner) / "prbs.dat", LEAD, BITS)
+        phase, traces = fold_eye(run_folder(run, bench, corner + suffix) / "prbs.dat", LEAD, BITS, ui)
         for trace in traces:
             axes.plot(phase, trace * 1e3, color="tab:blue", alpha=0.15, linewidth=0.8)
-        axes.set_title(f"PRBS7 at {title}, {corner}")
+        axes.set_title(f"PRBS7 at {title}, {rate}, {corner}")
         axes.set_xlabel("Time (UI)")
         axes.grid(True, alpha=0.3)
     panels[0].set_ylabel("Differential output (mV)")
-    return save(figure, out / "eyes.png")
+    return save(figure, out / name)
 
 
 def duty_per_period(time, vd):
@@ -183,11 +190,14 @@ def main(argv=None):
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc"))
     parser.add_argument("--eye-corner", default="ss_cold")
     parser.add_argument("--wake-corner", default="ss_cold")
+    parser.add_argument("--eye-corner-2g5", default="ss_hot")
     args = parser.parse_args(argv)
 
     try:
         written = [plot_gain(args.run, args.out),
                    plot_eyes(args.run, args.out, args.eye_corner),
+                   plot_eyes(args.run, args.out, args.eye_corner_2g5, PRBS_2G5, UI_2G5,
+                             "eyes_2g5.png", "2.5 Gb/s"),
                    plot_wake(args.run, args.out, args.wake_corner)]
     except (PlotError, MeasureError, OSError, ValueError) as error:
         print(f"plots: error: {error}", file=sys.stderr)

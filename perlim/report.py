@@ -17,6 +17,7 @@ import sys
 import tomllib
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+SAMPLE  = re.compile(r"^(.*?)\s*(sample \d+)?$")
 
 
 def load(path):
@@ -49,10 +50,11 @@ def table(rows):
         except ValueError:
             sys.exit(f"report: row {name} at {row['where']} has no number: {row['value']!r}")
         corner, _, condition = row["where"].partition(" ")
-        if corner in CORNERS and not condition.startswith("sample"):
+        condition, sample = SAMPLE.match(condition).groups()
+        if condition:
+            conditions.setdefault(name, set()).add(condition)
+        if corner in CORNERS and not sample:
             values[(name, corner)] = value
-            if condition:
-                conditions.setdefault(name, set()).add(condition)
         else:
             samples.setdefault(name, []).append(value)
     return order, values, units, netlists, samples, conditions
@@ -192,9 +194,12 @@ def main(argv=None):
             cells.append(f"{value:<9.4g}" if value is not None else f"{'.':<9}")
         print((f"{name:<{width}}  " + "  ".join(cells) + f"  {units[name]}").rstrip())
     print(rule)
+    grouped = {}
     for name, found in conditions.items():
+        grouped.setdefault(", ".join(sorted(found)), []).append(name)
+    for condition, names in grouped.items():
         print()
-        print(f"{name} is judged with {', '.join(sorted(found))}.")
+        print(f"Judged with {condition}: {', '.join(names)}.")
     for name, found in samples.items():
         print()
         print(f"{name}: {len(found)} mismatch samples at tt, from {min(found):.4g} to {max(found):.4g} {units[name]}.")

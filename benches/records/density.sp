@@ -4,13 +4,12 @@
 * ==============================================================================
 
 * perlim/density.py fills in the paths, the save list and the peak measures
-* before the run.
+* before the run. The setting comes ahead of the header, so that a rate set
+* by the run's parameters takes its place.
+.param rate=0
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/perlim.spice
-
-* Setting, 0 for 1.25 Gb/s and 1 for 2.5 Gb/s
-.param rate=0
 
 .param ui=800p period={2*ui} edge=150p swing_open=2.4 offset_open=120m
 .param cm_hold={vdd - 0.44}

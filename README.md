@@ -10,7 +10,8 @@ a plain CML buffer drives the load, an integrating offset-cancellation loop
 with a fast-settle mode closes around the cells, a mirror bias block
 distributes the reference current and powers the macro down, and the
 SystemVerilog sequencer la_wake wakes it and holds the loop in fast settle
-for 52 clock cycles.
+for 52 clock cycles. A rate pin selects a faster setting for 2.5 Gb/s, in
+which extra feedback current in each gain cell trades gain for bandwidth.
 
 ```
           vcm (centre tap, MIM to vss)
@@ -24,8 +25,8 @@ inp --[50]-+-[50]-- inn
           |                                        |
           +-- la_dcoc: correction pair <-- integrating OTA <-- R-C low-pass
                                                ^ fast
-iref --> la_bias --> tail bias lines, pd gating, vcm and loop references
-en, clk, rst_n --> la_wake --> pd, fast, ready
+iref --> la_bias --> tail bias lines, pd and rate gating, vcm and loop references
+en, rate, clk, rst_n --> la_wake --> pd, fast, ready, rate (analog)
 ```
 
 The analog part is transistors in hand-written ngspice netlists (cells/). The
@@ -38,60 +39,67 @@ is doc/datasheet.rst.
 
 ![Layout of la_core](doc/la_core_layout.png)
 
-la_core, 193.2 um by 68.9 um, with x1 at the left and x3 at the right, drawn by
+la_core, 193.2 um by 69.7 um, with x1 at the left and x3 at the right, drawn by
 layout/plot.py from the GDS that ``make build`` writes. Its vss rail must be
-joined at its middle, where the label is (1.33 mV of worst tail drop there).
+joined at its middle, where the label is (1.33 mV of worst tail drop there,
+1.37 mV with rate high).
 
 ## Results
 
 Both configurations sign off. The signoff run of signoff/perlim.toml at
-commit 0260269 ends in SIGNOFF PASS with 26 of 26 rows met at the five
-corners of the locked limits and in the mismatch samples, and all three of
-its planted faults caught. The signoff run of signoff/perlim_core.toml at the
-same commit ends in SIGNOFF PASS with DRC, LVS, the bandwidth row and its
-layout fault. The table gives the worst figure over the corners.
+commit d96cc07 ends in SIGNOFF PASS with 45 of 45 rows met at the five
+corners of the locked limits and in the mismatch samples, the 26 rows of the
+specification and the own rows of both settings, and all four of its planted
+faults caught. The signoff run of signoff/perlim_core.toml at the same
+commit ends in SIGNOFF PASS with DRC, LVS, the bandwidth row and its layout
+fault. The table gives the worst figure over the corners in each setting.
 "Extracted" means la_core's extraction with the other blocks on their
 schematics and la_wake co-simulated, "model" the chain model fitted in the
-same run, "logic" la_wake in Icarus or routed, and "drawn core" la_core alone
-(doc/corners.rst has every corner, and the schematic beside the extraction).
+same run from each setting's own block runs, "logic" la_wake in Icarus or
+routed, and "drawn core" la_core alone (doc/corners.rst has every corner,
+and the schematic beside the extraction).
 
-| Row | Limit | Worst | At | Source |
+| Row | Limit | 1.25 Gb/s | 2.5 Gb/s | Source |
 |---|---|---|---|---|
-| Gain at 100 MHz | ≥ 40 dB | 47.5 dB | ff_hot | extracted |
-| −3 dB bandwidth | ≥ 625 MHz (stretch 800) | 1210 MHz | ss_hot | extracted |
-| Input noise, 1 MHz to 1 GHz | ≤ 200 µVrms | 98.5 µVrms | ss_hot | extracted |
-| Eye, PRBS7 at 5 mVpp | ≥ 400 mVpp | 553 mVpp | ss_cold | extracted |
-| DDJ, PRBS7 at 5 mVpp | ≤ 0.15 UI | 0.020 UI | ss_hot | extracted |
-| Eye, PRBS7 at 1.2 Vpp | ≥ 400 mVpp | 551 mVpp | ss_cold | extracted |
-| DDJ, PRBS7 at 1.2 Vpp | ≤ 0.15 UI | 0.019 UI | ss_hot | extracted |
-| Bit errors, PRBS7 at 5 mVpp | 0 | 0 | all | extracted |
-| Wake, 1010 at 20 mVpp, sequencer co-simulated | ≤ 500 ns | 173.5 ns | ss_cold | extracted |
-| DDJ with mismatch, 10 samples | ≤ 0.15 UI | 0.023 UI | tt | extracted |
-| Wake with mismatch, 5 samples | ≤ 500 ns | 165.5 ns | tt | extracted |
-| Wake with 20 mV at the pins (own row) | ≤ 500 ns | 176.7 ns | ss_cold | extracted |
-| DDJ of small data after ready (own row) | ≤ 0.15 UI | 0.052 UI | ss_cold | extracted |
-| Gain-cell peaking, x2 in la_core | ≤ 1 dB | 0.45 dB | ss_cold | extracted |
-| Offset loop phase margin, normal | ≥ 60° | 70.3° | ff_cold | extracted |
-| Offset loop phase margin, fast | ≥ 45° | 51.5° | ff_cold | extracted |
-| Enabled power, tt | ≤ 65 mW | 55.2 mW | tt | extracted |
-| Power-down current with clk running, tt | ≤ 10 µA | 4.35 µA | tt | extracted, la_wake's gates included |
-| Sensitivity at BER 1e-12 | ≤ 4 mVpp (stretch 2) | 1.91 mVpp | ss_hot | model |
-| Model bandwidth error | ≤ 10 % | 0.46 % | ss_cold | model |
+| Gain at 100 MHz | ≥ 40 dB | 46.5 dB, ff_hot | 42.0 dB, ff_hot | extracted |
+| −3 dB bandwidth | ≥ 625 MHz, ≥ 1250 MHz (stretch 800, 1750) | 1340 MHz, ss_hot | 1733 MHz, ss_hot | extracted |
+| Input noise, to 1 GHz and to 2 GHz | ≤ 200 µVrms | 100.5 µVrms, ss_hot | 136.7 µVrms, ss_hot | extracted |
+| Eye, PRBS7 at 5 mVpp | ≥ 400 mVpp | 547 mVpp, ss_cold | 532 mVpp, ss_cold | extracted |
+| DDJ, PRBS7 at 5 mVpp | ≤ 0.15 UI | 0.014 UI, ss_hot | 0.038 UI, ss_hot | extracted |
+| Eye, PRBS7 at 1.2 Vpp | ≥ 400 mVpp | 546 mVpp, ss_cold | 548 mVpp, ss_cold | extracted |
+| DDJ, PRBS7 at 1.2 Vpp | ≤ 0.15 UI | 0.013 UI, ss_hot | 0.130 UI, ss_hot | extracted |
+| Bit errors, PRBS7 at 5 mVpp | 0 | 0 | 0 | extracted |
+| Wake, 1010 at 20 mVpp, sequencer co-simulated | ≤ 500 ns | 168.7 ns, ss_cold | 188.0 ns, ss_cold | extracted |
+| DDJ with mismatch, 10 samples at tt | ≤ 0.15 UI | 0.019 UI | 0.048 UI | extracted |
+| Wake with mismatch, 5 samples at tt | ≤ 500 ns | 162.3 ns | | extracted |
+| Wake with 20 mV at the pins (own row) | ≤ 500 ns | 171.9 ns, ss_cold | | extracted |
+| DDJ of small data after ready (own row) | ≤ 0.15 UI | 0.046 UI, ss_cold | 0.071 UI, ss_hot | extracted |
+| Rate change to ready, duty held (own row) | ≤ 500 ns | | 440.1 ns, ss_cold | extracted |
+| Gain-cell peaking, x2 in la_core | ≤ 1 dB | 0.48 dB, ss_cold | 0.97 dB, ss_cold | extracted |
+| Offset loop phase margin, normal | ≥ 60° | 70.3°, ff_cold | 78.8°, ff_cold | extracted |
+| Offset loop phase margin, fast | ≥ 45° | 51.6°, ff_cold | 64.9°, ff_cold | extracted |
+| Enabled power, tt | ≤ 65 mW | 55.1 mW | 56.5 mW | extracted |
+| Power-down current with clk running, tt | ≤ 10 µA | 7.09 µA | 6.78 µA | extracted, la_wake's gates included |
+| Sensitivity at BER 1e-12 | ≤ 4 mVpp (stretch 2) | 1.97 mVpp, ss_hot | 2.26 mVpp, ss_hot | model |
+| Model bandwidth error | ≤ 10 % | 1.10 %, ss_cold | 1.98 %, ff_cold | model |
 | Sequencer testbench failures, unknown outputs | 0, 0 | 0, 0 | | logic |
-| Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | 2.19 ns, 0.155 ns | slow, fast | logic |
+| Sequencer setup and hold slack, 5 % derate | ≥ 0 ns | 2.174 ns, 0.156 ns | | logic |
 | Sequencer routing and antenna violations | 0 | 0 | | logic |
-| Bandwidth of la_core alone | ≥ 625 MHz | 1316 MHz | ss_hot | drawn core |
+| Bandwidth of la_core alone | ≥ 625 MHz | 1462 MHz, ss_hot | | drawn core |
 | DRC (Magic, KLayout) and LVS of la_core | clean, match | clean, match | | drawn core |
 
 Every res_high_po of the macro is a set of parallel strips that carries at
-most 219 µA per µm of width in the density record (`make density`), a wake
-into a 1010 at 1.2 Vpp at the five corners, against the 500 µA/µm to which
-the kit models the resistor. signoff/pending, which CI prints, holds two
-budgets of the design plan that are not met, with their analysis and
-attempts (the loop's settling margin to the end of fast mode at ss_cold with
-mismatch, and the slow drift of the duty after fast falls), the locked rows
-of the drawn blocks, the four blocks not drawn yet and the 2.5 Gb/s setting.
-doc/design_notes.rst records them and the other recorded runs.
+most @DENSITY@ in the density record (`make density`), a wake into a 1010
+at 1.2 Vpp at the five corners in both settings, against the 500 µA/µm to
+which the kit models the resistor. signoff/pending, which CI prints, holds
+the budgets and aims of the design plan that are not met, with their
+analysis and attempts: the loop's settling margin to the end of fast mode at
+ss_cold with mismatch (at 2.5 Gb/s two of ten burst samples pass 0.15 UI
+there), the slow drift of the duty after fast falls, the 0.06 UI jitter aim
+and two stretch rows of the faster setting, and its gain, eye and peaking
+at crossed corners outside the sign-off. It also holds the locked rows of the drawn blocks
+and the four blocks not drawn yet. doc/design_notes.rst records them and the
+other recorded runs.
 
 ## Commands
 
@@ -114,36 +122,43 @@ into sky130_fd_sc_hd cells, written as SPICE by flow/netlist_spice.py
 (build/wake/la_wake.spice). CI runs .ci/run, which installs the system
 packages and then runs the test command.
 
-The signoff run of signoff/perlim.toml at commit 0260269 took 50.1 minutes
-of CPU time and 15.6 minutes of wall time on 8 cores, run beside the
-sign-off of commit d538ca2, which took 135.6 minutes of CPU time there.
-signoff/perlim_core.toml takes about 100 seconds. `make signoff-cpu` runs the
-sign-off with every ngspice run timed and prints the table below (CPU
-minutes by bench, both commits side by side on one machine). The whole
-sign-off must stay under 200 CPU-minutes, so that CI fits its 120 minutes on
-a 2-core machine. doc/design_notes.rst section 3.10 gives the step limits
-behind these times, and section 5.1 the record of each commit.
+The signoff run of signoff/perlim.toml at commit d96cc07 took 76.7 minutes
+of CPU time and 25.4 minutes of wall time on 8 cores, run beside the
+sign-off of commit 668b52d, which took 45.7 minutes of CPU time there, with
+record runs beside both. signoff/perlim_core.toml takes about 100 seconds.
+`make signoff-cpu` runs the sign-off with every ngspice run timed and prints
+the table below (CPU minutes by bench, both commits side by side on one
+machine). The whole sign-off must stay under 200 CPU-minutes, so that CI
+fits its 120 minutes on a 2-core machine. doc/design_notes.rst section 3.10
+gives the step limits behind these times, and section 5.1 the record of each
+commit.
 
-| Bench | Runs | d538ca2 | 0260269 |
+| Bench | Runs at d96cc07 | 668b52d | d96cc07 |
 |---|---|---|---|
-| wake | 12 | 77.9 | 25.8 |
-| prbs_small | 15 | 21.4 | 1.5 |
-| burst | 3 | 12.7 | 5.2 |
-| prbs_large | 5 | 7.9 | 0.6 |
-| model | 10 | 4.7 | 6.0 |
-| model, fault dcoc_divider | 10 | 3.9 | 5.1 |
-| power | 1 | 2.9 | 2.3 |
-| prbs_small, fault dcoc_polarity | 1 | 0.8 | 0.1 |
-| ac, gain_loop, dcoc_loop | 15 | 0.2 | 0.2 |
-| Sign-off in all | | 135.6 | 50.1 |
+| wake | 12 | 22.9 | 24.6 |
+| burst | 6 | 5.8 | 14.7 |
+| model | 20 | 4.9 | 10.9 |
+| model, fault dcoc_divider | 20 | 5.6 | 9.1 |
+| power | 2 | 1.8 | 5.1 |
+| rate_change | 1 | | 4.2 |
+| prbs_small | 30 | 1.1 | 2.9 |
+| prbs_large | 10 | 0.4 | 1.0 |
+| prbs_small, fault dcoc_polarity | 1 | 0.1 | 0.1 |
+| ac, fault rate_clamp_phase | 5 | | 0.1 |
+| ac, gain_loop, dcoc_loop | 30 | 0.3 | 0.6 |
+| Sign-off in all | | 45.7 | 76.7 |
+
+@CI_LINE@
 
 Longer runs are make targets, outside CI, whose results are in
 doc/design_notes.rst: `make records` (PRBS after a preamble, the wake with
 larger offsets, the la_dcoc operating point, the correction range),
+`make records-2g5` (the jitter at every stage under overload at 2.5 Gb/s,
+the 2.5 Gb/s burst over mismatch at ss_cold and the rate change at tt),
 `make records-loop` (75 ps edges, the hand-over, the wake's settling over
 mismatch, the OTA offset against x3's swing, the loop's nulls without data
 and its fast mode at sf, 1.62 V, -40 C), `make density` (the worst current
-of every poly resistor at the five corners), `make crossed` (nine crossed
+of every poly resistor at the five corners in both settings), `make crossed` (nine crossed
 corners) and `make model-wake` (the chain model's wake beside a wake bench
 run). `make plots` draws the datasheet curves from the last sign-off run, and
 `$PYTHON_EXE layout/plot.py` redraws doc/la_core_layout.png.
