@@ -191,7 +191,8 @@ signoff/pending.
 
 Every res_high_po of the macro is a set of parallel strips. Through a wake
 into a 1010 at 1.2 Vpp at the five corners the highest current density in
-any strip is @DENSITY@ (density record, ``make density``), within the 500 uA/um
+any strip is 219 uA/um with rate low and 217 uA/um with rate high (density
+record of commit 1baa9be, ``make density``), within the 500 uA/um
 over which the kit models the resistor.
 
 5. Sequencer timing

@@ -126,10 +126,10 @@ def spread(values, name):
     found = [values[(name, corner)] for corner in CORNERS if (name, corner) in values]
     if not found:
         return "."
+    if len(found) == 1:
+        return f"{found[0]:.4g}"
     typical = values.get((name, "tt"))
     middle = f"{typical:.4g}" if typical is not None else "."
-    if len(found) == 1:
-        return middle
     return f"{min(found):.4g} / {middle} / {max(found):.4g}"
 
 

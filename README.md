@@ -89,7 +89,7 @@ and the schematic beside the extraction).
 | DRC (Magic, KLayout) and LVS of la_core | clean, match | clean, match | | drawn core |
 
 Every res_high_po of the macro is a set of parallel strips that carries at
-most @DENSITY@ in the density record (`make density`), a wake into a 1010
+most 219 µA per µm of width (217 µA/µm with rate high) in the density record (`make density`), a wake into a 1010
 at 1.2 Vpp at the five corners in both settings, against the 500 µA/µm to
 which the kit models the resistor. signoff/pending, which CI prints, holds
 the budgets and aims of the design plan that are not met, with their
