@@ -148,7 +148,12 @@ commit.
 | ac, gain_loop, dcoc_loop | 30 | 0.3 | 0.6 |
 | Sign-off in all | | 45.7 | 76.7 |
 
-@CI_LINE@
+.ci/run on a fresh clone of commit 98ed8fc, with shared/ beside it, CI=true
+and an empty HOME, alone on the 8-core machine, exited 0 in 15.0 minutes of
+wall time and 62.7 minutes of user CPU (pytest 198 passed, both
+configurations SIGNOFF PASS). The same run of commit 668b52d read 7.7 and
+37.3 minutes on another day, so those two figures were not taken side by
+side; the table above was.
 
 Longer runs are make targets, outside CI, whose results are in
 doc/design_notes.rst: `make records` (PRBS after a preamble, the wake with
