@@ -15,8 +15,6 @@
 .param preamble_from={2n - edge/2} preamble_top={2n + edge/2} preamble_period={2*ui}
 .param data_from={data_start - edge/2}
 
-* Braces in a B-source hold one parameter each, because ngspice pastes an
-* expression in without parentheses.
 .csparam ui_s={ui} data_start_s={data_start}
 .param offset_open=40m amp_open=10m
 .param cm_hold={vdd - 0.44}
@@ -57,6 +55,8 @@ vrate rate_pin 0 {rate*vdd}
 * for xneg, all open circuit. The offset ramps in over the first 10 ns from a
 * zero differential. The preamble comes from the time itself, like the wake
 * bench's 1010, and hands over to the PRBS7 source where both sit at 4.
+* Braces in a B-source hold one parameter each, because ngspice pastes an
+* expression in without parentheses.
 bmix mix    0   v = time < {data_from} ? v(preamble) : v(data)
 bpre preamble 0 v = time < {preamble_top} ? 4*max(0, (time - {preamble_from})/{edge}) : 4*(-1 + 2*min(1, max(0, v(phase)/{edge})) - 2*min(1, max(0, (v(phase) - {ui})/{edge})))
 bphase phase 0  v = max(time - {preamble_from}, 0) - {preamble_period}*floor(max(time - {preamble_from}, 0)/{preamble_period})

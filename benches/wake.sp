@@ -15,8 +15,6 @@
 .param change=0 t_change=500.2n
 .param t_switch={t_change + 1 - change} quick_ui={ui/2} quick_edge={edge/2}
 
-* Braces in a B-source hold one parameter each, because ngspice pastes an
-* expression in without parentheses.
 .csparam change_s={change} t_change_s={t_change} ui_s={ui}
 
 * Step limit a third of the data edges, so that every edge holds three points
@@ -55,6 +53,8 @@ vrate rate_pin 0 pwl(0 {rate*vdd} {t_change} {rate*vdd} {t_change + 100p} {min(1
 * first 10 ns from a zero differential, long before en. The data come from
 * the time itself because the breakpoints of a long pulse train stopped the
 * transient at a 4 ps step limit.
+* Braces in a B-source hold one parameter each, because ngspice pastes an
+* expression in without parentheses.
 bdata data  0   v = time < {t_switch} ? v(slow) : v(quick)
 bslow slow  0   v = -1 + 2*min(1, max(0, v(phase)/{edge})) - 2*min(1, max(0, (v(phase) - {ui})/{edge}))
 bphase phase 0  v = max(time - 1n, 0) - {period}*floor(max(time - 1n, 0)/{period})

@@ -11,6 +11,9 @@
 
 .param amp=5m
 
+* Bits of the generated include: 800 ps from 2 ns with 150 ps edges
+.param ui=800p edge=150p data_start=2n
+
 * ------------------------------------------------------------------------------
 * Supplies and reference current
 * ------------------------------------------------------------------------------
