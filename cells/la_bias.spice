@@ -100,11 +100,4 @@ xnv  nv  nref vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.5
 xrf  nv  nf  vss sky130_fd_pr__res_high_po w=1.41 l=8.2                                            $ 2 kohm feed
 xsv  nf  pdi vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Estimated wire load, removed once drawn
-cwg vbg vss 20f
-cwr vbr vss 20f
-cwb vbb vss 20f
-cwd vbd vss 10f
-cwp vbp vss 10f
-
 .ends

@@ -40,9 +40,4 @@ xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.9
 * Tail
 xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=700 l=0.25 nf=140 ad=101.5 as=102.95 pd=781.2 ps=787.0     $ 140 units: about 12.5 mA at tt, because the tail sits 0.3 V below the diode
 
-* Estimated wire load, removed once drawn
-cwp outp vss 45f    $ load strips span about 75 um
-cwn outn vss 45f
-cwt tail vss 20f
-
 .ends

@@ -116,10 +116,4 @@ xrcp corr_p   corr_tail vss sky130_fd_pr__res_high_po w=5.73 l=2.25             
 xrcn corr_n   corr_tail vss sky130_fd_pr__res_high_po w=5.73 l=2.25
 xct  corr_tail vbn     vss vss sky130_fd_pr__nfet_01v8 w=50 l=0.25 nf=10 ad=14.5 as=14.5 pd=105.8 ps=105.8  $ 10 units: range above 25 mV at the pins, where 8 left the tail in triode at ss_cold
 
-* Estimated wire load, removed once drawn
-cwsp sense_p  vss 5f
-cwsn sense_n  vss 5f
-cwi  integ    vss 10f
-cwt  corr_tail vss 5f
-
 .ends

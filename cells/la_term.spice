@@ -24,8 +24,4 @@ xrn6 inn vcm vss sky130_fd_pr__res_high_po w=5.73 l=4.0
 xc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30            $ 1.8 pF
 xc2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Estimated wire load, removed once drawn
-cwp inp vss 20f
-cwn inn vss 20f
-
 .ends

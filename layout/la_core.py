@@ -7,51 +7,23 @@ import sys
 
 import gdstk
 
+import rules
+from rules import (COLUMN, GATE, HEAD, IMPLANT, VIA1, VIA2, RESISTOR_SPACE, SHEET, STRIP, VIA_LANDING, VIA_OHMS,
+                   DENSITY_LIMIT, TAP_SPACE, TAP_WIDTH, Island, box, column_contacts, cuts, gate_contact, label,
+                   rail, resistor, strip, via1, via2)
+
 OUTPUT = pathlib.Path("build/layout/la_core.gds")
 
 # ------------------------------------------------------------------------------
-# Layers and rules
+# Rules of this block
 # ------------------------------------------------------------------------------
 
-# GDS numbers from the kit's sky130A.map
-LAYERS = {
-    "diff": (65, 20), "tap":  (65, 44), "poly": (66, 20), "poly_resistor": (66, 13),
-    "licon": (66, 44), "li":  (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc":  (95, 20), "rpm":  (86, 20),
-}
-TEXTS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-
-# Widths, spaces and enclosures from Magic's sky130A.tech, in um
-GRID          = 0.005
-GATE          = 0.25     # drawn L of every transistor
-COLUMN        = 0.35     # source or drain between two gates
 PITCH         = GATE + COLUMN
-ENDCAP        = 0.13
-BAR           = (0.27, 0.62)    # gate bar, from the diffusion edge outwards
-CUT           = 0.17     # licon and mcon
-LICON_PITCH   = 0.34
-MCON_PITCH    = 0.36
-DIFF_ENCLOSE  = 0.12
-STRIP         = 0.26     # met1 over a source or drain column
 SOURCE_STRIP  = 0.50     # met1 over a tail source, down into the rail
-VIA1          = 0.15
-VIA2          = 0.20
-VIA_LANDING   = 0.16     # met1 past a via1 centre along a strip
-TAP_WIDTH     = 0.41
-TAP_SPACE     = 0.50     # from an island's n diffusion
-IMPLANT       = 0.125
 
-# Resistor heads as Magic's res_high_po generator draws them
+# Load strips of res_high_po
 RESISTOR_WIDTH = 5.73
-RESISTOR_SPACE = 0.48
 STRIP_PITCH    = RESISTOR_WIDTH + RESISTOR_SPACE
-HEAD           = 2.08
-
-# Sheet and via resistances, typical, from the extract section of sky130A.tech
-SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}   # ohm/sq
-VIA_OHMS = {"via1": 4.5, "via2": 3.41, "via3": 3.41}                    # ohm each
 
 # Bias lines that carry current in each setting. vbr sits at vss with rate low.
 SETTINGS = {"1.25 Gb/s": ("vbn",), "2.5 Gb/s": ("vbn", "vbr")}
@@ -70,7 +42,6 @@ WORST_CURRENT = {
     "1.25 Gb/s": {"tail_a": 3.854e-3, "tail_b": 2.295e-3, "tail_feedback": 0.446e-3,         "correction": 0.960e-3},
     "2.5 Gb/s":  {"tail_a": 3.854e-3, "tail_b": 2.295e-3, "tail_feedback": 0.446e-3 * 7 / 4, "correction": 0.960e-3},
 }
-DENSITY_LIMIT = 500.0    # uA per um of strip width, the kit's modelled range
 DROP_LIMIT    = 3e-3     # V, worst tail source to the vss pin
 
 # ------------------------------------------------------------------------------
@@ -125,123 +96,13 @@ DROP_OFFSET   = 1.20     # of each drop from its column centre
 DROP_PAD      = 1.00     # half width of the met2 under a drop
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
-
-
-def cuts(cell, layer, x0, y0, x1, y1, size, pitch):
-    """Centred array of square cuts inside the box."""
-    columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-    left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
-    bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x, y = left + i * pitch, bottom + j * pitch
-            box(cell, layer, x, y, x + size, y + size)
-    return columns * rows
-
-
-def via1(cell, x, y):
-    box(cell, "via1", x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
-
-
-def via2(cell, x, y):
-    box(cell, "via2", x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
-    box(cell, "met2", x - 0.185, y - 0.145, x + 0.185, y + 0.145)
-    box(cell, "met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
 def row(cell, layer, centre, x0, x1, width=ROW_WIDTH):
-    box(cell, layer, x0, centre - width / 2, x1, centre + width / 2)
-
-
-# ------------------------------------------------------------------------------
-# Contacts
-# ------------------------------------------------------------------------------
-
-def column_contacts(cell, centre, bottom, top):
-    """Licons, li and mcons up a source or drain column; returns their span."""
-    licon_count = int((top - bottom - 2 * DIFF_ENCLOSE - CUT) / LICON_PITCH + 1e-6) + 1
-    first = snap((bottom + top - (licon_count - 1) * LICON_PITCH - CUT) / 2)
-    for j in range(licon_count):
-        y = first + j * LICON_PITCH
-        box(cell, "licon", centre - CUT / 2, y, centre + CUT / 2, y + CUT)
-    li_bottom, li_top = first - 0.08, first + (licon_count - 1) * LICON_PITCH + CUT + 0.08
-    box(cell, "li", centre - CUT / 2, li_bottom, centre + CUT / 2, li_top)
-    cuts(cell, "mcon", centre - CUT / 2, li_bottom + 0.06, centre + CUT / 2, li_top - 0.06, CUT, MCON_PITCH)
-    return li_bottom, li_top
-
-
-def gate_contact(cell, x, y):
-    """Licon on a gate bar, up to a met1 pad."""
-    box(cell, "licon", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-    box(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    box(cell, "li", x - 0.165, y - 0.125, x + 0.165, y + 0.125)
-    box(cell, "mcon", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-    box(cell, "met1", x - STRIP / 2, y - 0.145, x + STRIP / 2, y + 0.145)
-
-
-def strip(cell, x, y0, y1, width=STRIP):
-    box(cell, "met1", x - width / 2, y0, x + width / 2, y1)
+    rules.row(cell, layer, centre, x0, x1, width)
 
 
 # ------------------------------------------------------------------------------
 # Transistor islands
 # ------------------------------------------------------------------------------
-
-class Island:
-    """A row of fingers with a dummy at each end: column k, gate k right of it."""
-
-    def __init__(self, cell, x0, bottom, top, gates):
-        self.cell, self.x0, self.bottom, self.top, self.gates = cell, x0, bottom, top, gates
-        self.x1 = x0 + gates * PITCH + COLUMN
-        box(cell, "diff", x0, bottom, self.x1, top)
-        box(cell, "nsdm", x0 - IMPLANT, bottom - IMPLANT, self.x1 + IMPLANT, top + IMPLANT)
-        self.contacts = [column_contacts(cell, self.column(k), bottom, top) for k in range(gates + 1)]
-
-    def column(self, k):
-        return self.x0 + k * PITCH + COLUMN / 2
-
-    def gate_span(self, k):
-        return self.x0 + k * PITCH + COLUMN, self.x0 + (k + 1) * PITCH
-
-    def gate(self, k, below, above):
-        """Poly of gate k, reaching a bar on the side or sides given."""
-        low = self.bottom - (BAR[1] if below else ENDCAP)
-        high = self.top + (BAR[1] if above else ENDCAP)
-        x0, x1 = self.gate_span(k)
-        box(self.cell, "poly", x0, low, x1, high)
-
-    def bar(self, x0, x1, side):
-        y0, y1 = (self.bottom - BAR[1], self.bottom - BAR[0]) if side < 0 else (self.top + BAR[0], self.top + BAR[1])
-        box(self.cell, "poly", x0, y0, x1, y1)
-        return (y0 + y1) / 2
-
-    def pad(self, k, side):
-        """Gate contact over column k, beyond the diffusion on the side given."""
-        y = self.bar(self.column(k) - 0.135, self.column(k) + 0.135, side)
-        gate_contact(self.cell, self.column(k), y)
-        return y
-
-    def strip(self, k, end, width=STRIP):
-        """met1 from column k's contacts to height end."""
-        low, high = self.contacts[k]
-        strip(self.cell, self.column(k), min(low, end), max(high, end), width)
-
-    def dummy(self, k, side):
-        """Dummy gate k, tied through a pad over outer column to the inner column."""
-        outer = 0 if k == 0 else self.gates
-        self.gate(k, side < 0, side > 0)
-        x0, x1 = self.gate_span(k)
-        self.bar(min(x0, self.column(outer) - 0.135), max(x1, self.column(outer) + 0.135), side)
-        return self.pad(outer, side)
-
 
 def pair(cell, x0, finger, units, drain_rows, gate_rows):
     """Two devices in ABBA order of two-finger units, pads and sources below."""
@@ -346,25 +207,6 @@ def tail(cell, x0, groups):
 # Poly resistors
 # ------------------------------------------------------------------------------
 
-def resistor(cell, x0, y0, length):
-    """One res_high_po strip 5.73 wide with Magic's heads; returns its head met1 spans."""
-    x1, top = x0 + RESISTOR_WIDTH, y0 + length + 2 * HEAD
-    box(cell, "poly", x0, y0, x1, top)
-    box(cell, "npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, top + 0.095)
-    box(cell, "poly_resistor", x0, y0 + HEAD, x1, y0 + HEAD + length)
-    heads = []
-    for base in (y0, y0 + HEAD + length):
-        slot = base + (0.08 if base == y0 else 0.0)
-        for i in range(8):
-            box(cell, "licon", x0 + 0.285 + i * 0.71, slot, x0 + 0.475 + i * 0.71, slot + 2.0)
-        li_bottom = y0 if base == y0 else base - 0.08
-        box(cell, "li", x0, li_bottom, x1, li_bottom + 2.16)
-        cuts(cell, "mcon", x0, li_bottom + 0.08, x1, li_bottom + 2.08, CUT, MCON_PITCH)
-        heads.append((li_bottom + 0.06, li_bottom + 2.105))
-        box(cell, "met1", x0 + 0.02, heads[-1][0], x1 - 0.02, heads[-1][1])
-    return heads
-
-
 def load_drop(cell, x, head, net, nets, rows):
     """met3 from a strip's lower head down across both drain rows, via on its own row."""
     box(cell, "met2", x - DROP_PAD, head[0], x + DROP_PAD, head[1])
@@ -392,7 +234,7 @@ def load_group(cell, stage, nets, rows):
         left = x0 + k * STRIP_PITCH
         centre = left + RESISTOR_WIDTH / 2
         outward = -1 if 2 * k < columns - 1 else 1
-        heads = [resistor(cell, left, base, length) for base in bases]
+        heads = [resistor(cell, left, base, length, RESISTOR_WIDTH) for base in bases]
         kinds = [order[k] for order in orders]
         if "D" in kinds:
             if kinds != ["D", "D"]:
@@ -488,20 +330,6 @@ def gain_cell():
 # ------------------------------------------------------------------------------
 # Chain
 # ------------------------------------------------------------------------------
-
-def rail(cell, y0, y1, x1):
-    """Supply rail of met1 to met4 joined by via arrays; returns the via counts per um."""
-    for layer in ("met1", "met2", "met3", "met4"):
-        box(cell, layer, 0, y0, x1, y1)
-    counts = {}
-    for layer, size, pitch in (("via1", VIA1, 0.5), ("via2", VIA2, 0.6), ("via3", VIA2, 0.6)):
-        counts[layer] = cuts(cell, layer, 0.2, y0 + 0.2, x1 - 0.2, y1 - 0.2, size, pitch) / (x1 - 0.4)
-    return counts
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXTS[layer][0], texttype=TEXTS[layer][1]))
-
 
 def core():
     gain, tails, loads = gain_cell()
