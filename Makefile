@@ -4,10 +4,11 @@
 
 PYTHON  ?= python3
 CONFIG  := signoff/perlim.toml
-CONFIGS := signoff/perlim_core.toml signoff/perlim.toml
+CONFIGS := signoff/perlim_core.toml signoff/perlim_blocks.toml signoff/perlim.toml
+BLOCKS  := la_term la_bias la_core la_buf la_dcoc
 BENCHES := ac prbs_small prbs_large wake burst power gain_loop dcoc_loop model seq_bench seq_flow
 
-.PHONY: all setup build check-stimulus tt records records-loop records-2g5 density crossed model-wake plots test pytest signoff signoff-cpu tables clean
+.PHONY: all setup build check-stimulus tt records records-loop records-2g5 density schematic crossed model-wake plots test pytest signoff tables clean
 
 all: tt
 
@@ -22,20 +23,29 @@ setup:
 # Generated sources
 # ------------------------------------------------------------------------------
 
-build: build/stimulus/prbs7.inc build/layout/la_core.gds build/extracted/la_core_merged.spice \
+build: build/stimulus/prbs7.inc $(BLOCKS:%=build/layout/%.gds) $(BLOCKS:%=build/extracted/%_merged.spice) \
        build/wake/la_wake_cosim.vvp build/wake/la_wake.spice
 
 build/stimulus/prbs7.inc: perlim/stimulus.py perlim/measure.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m perlim.stimulus --out $@
 
-build/layout/la_core.gds: layout/la_core.py
-	$(PYTHON) layout/la_core.py
+build/layout/%.gds: layout/%.py layout/rules.py
+	$(PYTHON) layout/$*.py
 
 # Magic's extraction, with the parallel fingers of each device merged
 build/extracted/la_core_merged.spice: build/layout/la_core.gds layout/merge.py cells/la_core.spice cells/la_gain.spice
-	signoff extract signoff/perlim_core.toml la_core -D merged= --out build/extracted/log
+	signoff extract signoff/perlim_core.toml la_core -D merged= --out build/extracted/log/la_core
 	$(PYTHON) layout/merge.py build/extracted/la_core.spice $@
+
+build/extracted/%_merged.spice: build/layout/%.gds layout/merge.py cells/%.spice
+	signoff extract signoff/perlim_blocks.toml $* -D merged= --out build/extracted/log/$*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+
+# la_term holds no transistor, so its extraction has nothing to merge
+build/extracted/la_term_merged.spice: build/layout/la_term.gds cells/la_term.spice
+	signoff extract signoff/perlim_blocks.toml la_term -D merged= --out build/extracted/log/la_term
+	cp build/extracted/la_term.spice $@
 
 # la_wake for d_cosim in the wake and burst benches
 build/wake/la_wake_cosim.vvp: rtl/la_wake.sv tb/la_wake_cosim.sv
@@ -233,6 +243,32 @@ model-wake: build
 	cat $(MODEL_WAKE)/wake.txt
 
 # ------------------------------------------------------------------------------
+# Sign-off benches on the schematic
+# ------------------------------------------------------------------------------
+
+# The benches of both macro configurations with every block on its schematic,
+# at every corner and sample that their rows judge, for the datasheet's
+# schematic column beside the extraction. A record only; CI never runs it. A
+# bench that fails goes on to the next, and done.txt gives each exit status.
+SCHEMATIC         := build/schematic
+SCHEMATIC_BENCHES := perlim:ac perlim:prbs_small perlim:prbs_large perlim:wake perlim:burst perlim:rate_change \
+                     perlim:power perlim:gain_loop perlim:dcoc_loop perlim:model \
+                     perlim_blocks:ac perlim_blocks:prbs_small perlim_blocks:dcoc_loop
+
+schematic: build
+	rm -rf $(SCHEMATIC) && mkdir -p $(SCHEMATIC)
+	@for run in $(SCHEMATIC_BENCHES); do \
+	    config=$${run%%:*}; bench=$${run#*:}; mkdir -p $(SCHEMATIC)/$$config; \
+	    signoff sim signoff/$$config.toml $$bench --schematic --out $(SCHEMATIC)/$$config/$$bench \
+	        > $(SCHEMATIC)/$$config/$$bench.log 2>&1; \
+	    echo "$$config $$bench exit $$?" | tee -a $(SCHEMATIC)/done.txt; \
+	done
+	@for config in perlim perlim_blocks; do \
+	    head -n 1 $$(ls $(SCHEMATIC)/$$config/*/spec/values.csv | head -n 1) > $(SCHEMATIC)/$$config/values.csv; \
+	    for values in $(SCHEMATIC)/$$config/*/spec/values.csv; do tail -n +2 $$values >> $(SCHEMATIC)/$$config/values.csv; done; \
+	done
+
+# ------------------------------------------------------------------------------
 # Datasheet curves
 # ------------------------------------------------------------------------------
 
@@ -252,30 +288,23 @@ pytest: check-stimulus
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits 1 on FAIL and 2 on ERROR; OPEN and PASS exit 0. Every
-# configuration runs whole, and the target fails if any of them fails.
+# configuration runs whole, and the target fails if any of them fails. Each
+# ngspice run is timed through benches/timed, and a table of CPU time by bench
+# follows each configuration's verdict, with its wall time.
+CPU := $(CURDIR)/build/cpu
+
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
+	@rm -rf $(CPU) && mkdir -p $(CPU); status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    PATH=$(CURDIR)/benches/timed:$$PATH PERLIM_CPU_LOG=$(CPU)/$$name.log \
+	        /usr/bin/time -o $(CPU)/$$name.total -f "%U %S %e" signoff run $$config || status=1; \
+	    echo "== CPU time of $$config"; \
+	    $(PYTHON) -m perlim.cputime $(CPU)/$$name.log \
+	        --total-s $$(awk 'END { print $$1 + $$2 }' $(CPU)/$$name.total) > $(CPU)/$$name.rst || status=1; \
+	    cat $(CPU)/$$name.rst; \
+	    awk 'END { printf "wall time %.1f min\n", $$3 / 60 }' $(CPU)/$$name.total; \
 	done; exit $$status
-
-# ------------------------------------------------------------------------------
-# CPU time of the sign-off
-# ------------------------------------------------------------------------------
-
-# The sign-off of signoff/perlim.toml with every ngspice run under GNU time,
-# and a table of its CPU time by bench. The verdict is in build/cpu/signoff.log.
-CPU_LOG := $(CURDIR)/build/cpu/ngspice.log
-
-signoff-cpu: build
-	rm -rf build/cpu && mkdir -p build/cpu
-	-PATH=$(CURDIR)/benches/timed:$$PATH PERLIM_CPU_LOG=$(CPU_LOG) \
-	    /usr/bin/time -o build/cpu/total.txt -f "%U %S %e" signoff run $(CONFIG) > build/cpu/signoff.log 2>&1
-	tail -n 1 build/cpu/signoff.log
-	$(PYTHON) -m perlim.cputime $(CPU_LOG) --total-s $$(awk 'END { print $$1 + $$2 }' build/cpu/total.txt) \
-	    > build/cpu/table.rst
-	cat build/cpu/table.rst
-	awk 'END { printf "wall time %.1f min\n", $$3 / 60 }' build/cpu/total.txt
 
 clean:
 	rm -rf build
