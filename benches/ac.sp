@@ -52,7 +52,7 @@ xdut inp inn vcm outp outn iref pd fast rate vdd 0 perlim
 
 .control
 set num_threads=1
-save vdd#branch vcm iref inp inn outp outn
+save vdd#branch vcm iref sp inp inn outp outn
 
 * Operating point, with the iref pin's voltage that a reference source must
 * allow for
@@ -77,6 +77,13 @@ let bw_mhz = bw_hz / 1e6
 meas ac peak_db max hdb
 let rise_db = peak_db - gain_db
 print gain_db bw_mhz rise_db
+
+* Differential input impedance at the pins, at the 2.5 Gb/s setting's Nyquist
+* frequency, from the current in the source's 50 ohm
+let zin = (v(inp) - v(inn)) * 50 / (v(sp) - v(inp))
+let zin_mag = mag(zin)
+meas ac zin_ohms find zin_mag at=1.25g
+print zin_ohms
 
 * Input noise, pin to pin gain. The noise analysis needs the save list
 * cleared and keeps only its spectra.

@@ -1,0 +1,4 @@
+* Extraction with a capacitor line cut short
+.subckt blk a b vss
+C0 a b
+.ends
