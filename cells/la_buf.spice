@@ -34,8 +34,8 @@ xrn11 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=9.29
 xrn12 vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=9.29
 
 * Input pair
-xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=332.4 ps=338.2   $ 21 uA/um at balance, gm/ID near 11 (nfet tt L 0.15): 40.7 dB at ss with low resistors at 85 C, and an input light enough for x3 to recover from overload within a 400 ps bit
-xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=332.4 ps=338.2
+xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=288.0 ps=293.8   $ 24 uA/um at balance, gm/ID near 10 (nfet tt L 0.15): 40.2 dB at ss with low resistors at 85 C, and an input light enough, with its drawn wiring, for x3 to recover from overload within a 400 ps bit
+xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=260 l=0.15 nf=52 ad=37.7 as=39.15 pd=288.0 ps=293.8
 
 * Tail
 xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=700 l=0.25 nf=140 ad=101.5 as=102.95 pd=781.2 ps=787.0     $ 140 units: about 12.5 mA at tt, because the tail sits 0.3 V below the diode

@@ -18,7 +18,7 @@ xbuf a3p a3n outp outn vbb vdd vss la_buf
 xdcoc a3p a3n osp osn vbd vref pdi pdb fasti fastb vdd vss la_dcoc
 
 * Estimated wire load of the sense and buffer taps
-cw3p a3p vss 20f
-cw3n a3n vss 20f
+cw3p a3p vss 5f
+cw3n a3n vss 5f
 
 .ends

@@ -68,7 +68,7 @@ WIDTH         = 89.60
 VBN_DROP      = (0.30, 0.80)    # met2 from the vbn row down to the vss rail
 LINK_VERTICALS = {"inp": 0.9, "inn": 2.1}
 TAIL_X        = 2.40
-PAIR_X        = 14.50
+PAIR_X        = 18.50
 LOAD_X        = 1.945
 DRAIN_START   = 9.00
 
@@ -285,7 +285,7 @@ def buffer():
     drains = {"outp": DRAIN_NEAR, "outn": DRAIN_FAR}
     gates = {"inp": GATE_FAR, "inn": GATE_NEAR}
     current_source = tail(cell, TAIL_X, 140)
-    inputs = pair(cell, PAIR_X, 30, {"A": drains["outn"], "B": drains["outp"]},
+    inputs = pair(cell, PAIR_X, 26, {"A": drains["outn"], "B": drains["outp"]},
                   {"A": gates["inp"], "B": gates["inn"]})
     taps(cell, current_source.x0, current_source.x1)
     row(cell, "met2", sum(TAIL_BUS) / 2, current_source.x0 - 0.3, current_source.x1 + 0.3, TAIL_BUS[1] - TAIL_BUS[0])
