@@ -101,7 +101,7 @@ xsrp fout     fast     fgate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1
 
 * Referred to vref and shorted in power-down, so that every wake starts from
 * zero correction while vref settles
-xci  integ    vref     sky130_fd_pr__cap_mim_m3_1 w=69.84 l=69.84                                       $ 10 pF
+xci  integ    vref     sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 m=6                                    $ 10 pF in six units, since Magic draws at most 30 um a side
 xsr  integ    pd       vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
