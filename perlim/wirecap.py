@@ -20,8 +20,9 @@ class WireCapError(Exception):
     pass
 
 
-def read(text, name="netlist"):
-    """(subcircuit, ports, {port: farads}) of one extracted netlist."""
+def read(text, name="netlist", nets=()):
+    """(subcircuit, ports, {net: farads}) of one extracted netlist, for its
+    ports and the inner nets named."""
     cell, ports, totals = None, [], {}
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
@@ -30,7 +31,7 @@ def read(text, name="netlist"):
             if cell:
                 raise WireCapError(f"{name}: line {number} opens a second subcircuit")
             cell, ports = match.group(1), match.group(2).split()
-            totals = {port: 0.0 for port in ports}
+            totals = {net: 0.0 for net in list(ports) + list(nets)}
             continue
         if not stripped.upper().startswith("C"):
             continue
@@ -49,6 +50,7 @@ def read(text, name="netlist"):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="wiring capacitance of each port of an extracted block")
     parser.add_argument("netlists", nargs="+")
+    parser.add_argument("--net", action="append", default=[], help="an inner net to print as well")
     args = parser.parse_args(argv)
     try:
         for path in args.netlists:
@@ -57,9 +59,9 @@ def main(argv=None):
                     text = handle.read()
             except OSError as error:
                 raise WireCapError(f"cannot read {path}: {error.strerror}")
-            cell, ports, totals = read(text, path)
-            for port in ports:
-                print(f"{cell:<8}  {port:<6}  {totals[port] * 1e15:8.2f} fF")
+            cell, ports, totals = read(text, path, args.net)
+            for net in ports + [net for net in args.net if net not in ports]:
+                print(f"{cell:<8}  {net:<9}  {totals[net] * 1e15:8.2f} fF")
     except WireCapError as error:
         print(f"wirecap: {error}", file=sys.stderr)
         return 1

@@ -38,3 +38,8 @@ def test_netlist_without_subcircuit_fails():
 def test_missing_file_fails(capsys):
     assert wirecap.main([os.path.join(CASES, "no_such_netlist.spice")]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def test_inner_net_named_is_summed():
+    _, _, totals = wirecap.read(read("wirecap_block.spice"), nets=("inner",))
+    assert totals["inner"] == pytest.approx(0.5e-15)
