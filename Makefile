@@ -8,7 +8,7 @@ CONFIGS := signoff/perlim_core.toml signoff/perlim_blocks.toml signoff/perlim.to
 BLOCKS  := la_term la_bias la_core la_buf la_dcoc
 BENCHES := ac prbs_small prbs_large wake burst power gain_loop dcoc_loop model seq_bench seq_flow
 
-.PHONY: all setup build check-stimulus tt records records-loop records-2g5 density schematic crossed model-wake plots test pytest signoff tables clean
+.PHONY: all setup build check-stimulus tt records records-loop records-2g5 density schematic corners crossed model-wake plots test pytest signoff tables clean
 
 all: tt
 
@@ -247,7 +247,7 @@ model-wake: build
 # ------------------------------------------------------------------------------
 
 # The benches of both macro configurations with every block on its schematic,
-# at every corner and sample that their rows judge, for the datasheet's
+# at every corner that their rows judge, without mismatch samples, for the datasheet's
 # schematic column beside the extraction. A record only; CI never runs it. A
 # bench that fails goes on to the next, and done.txt gives each exit status.
 SCHEMATIC         := build/schematic
@@ -259,7 +259,7 @@ schematic: build
 	rm -rf $(SCHEMATIC) && mkdir -p $(SCHEMATIC)
 	@for run in $(SCHEMATIC_BENCHES); do \
 	    config=$${run%%:*}; bench=$${run#*:}; mkdir -p $(SCHEMATIC)/$$config; \
-	    signoff sim signoff/$$config.toml $$bench --schematic --out $(SCHEMATIC)/$$config/$$bench \
+	    signoff sim signoff/$$config.toml $$bench --schematic --samples 0 --out $(SCHEMATIC)/$$config/$$bench \
 	        > $(SCHEMATIC)/$$config/$$bench.log 2>&1; \
 	    echo "$$config $$bench exit $$?" | tee -a $(SCHEMATIC)/done.txt; \
 	done
@@ -267,6 +267,27 @@ schematic: build
 	    head -n 1 $$(ls $(SCHEMATIC)/$$config/*/spec/values.csv | head -n 1) > $(SCHEMATIC)/$$config/values.csv; \
 	    for values in $(SCHEMATIC)/$$config/*/spec/values.csv; do tail -n +2 $$values >> $(SCHEMATIC)/$$config/values.csv; done; \
 	done
+
+# Corner tables of the last sign-off of both macro configurations, with the
+# schematic record of make schematic beside them
+COMMIT     ?= $(shell git rev-parse --short HEAD)
+RECORDED   := ac.idd_ma ac.vcm_v ac.iref_v ac.zin_ohms power.ipd_wake_ua wake.en_to_pd_ns wake.fast_fall_ns \
+              wake.bias_settle_ns burst.ready_ns
+ON_SCHEMATIC = signoff sim of the same benches with --schematic at commit $(COMMIT), without mismatch samples
+
+corners:
+	$(PYTHON) -m perlim.report build/signoff/perlim/spec/values.csv \
+	    --run "the signoff run of signoff/perlim.toml at commit $(COMMIT)" \
+	    --schematic $(SCHEMATIC)/perlim/values.csv --schematic-run "$(ON_SCHEMATIC)" \
+	    $(RECORDED:%=--figure %) > doc/corners.rst
+	$(PYTHON) -m perlim.report build/signoff/perlim_blocks/spec/values.csv --config signoff/perlim_blocks.toml \
+	    --run "the signoff run of signoff/perlim_blocks.toml at commit $(COMMIT)" \
+	    --schematic $(SCHEMATIC)/perlim_blocks/values.csv --schematic-run "$(ON_SCHEMATIC)" > doc/corners_blocks.rst
+	@for config in perlim perlim_blocks; do \
+	    $(PYTHON) -m perlim.report build/signoff/$$config/spec/values.csv --config signoff/$$config.toml --cost-only \
+	        --run "the signoff run of signoff/$$config.toml at commit $(COMMIT)" \
+	        --schematic $(SCHEMATIC)/$$config/values.csv --schematic-run "$(ON_SCHEMATIC)"; \
+	done > doc/layout_cost.rst
 
 # ------------------------------------------------------------------------------
 # Datasheet curves

@@ -559,7 +559,7 @@ def density(widths):
 if __name__ == "__main__":
     top, width, widths, sources, vias = block()
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"bias_area_um2      = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
+    print(f"area_um2           = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
 
     vdd_drop, vdd_where = rail_drop(vdd_injections(sources, vias["vdd"]), VDD_RAIL, vias["vdd"], width / 2)
     vss_drop, vss_where = rail_drop(vss_injections(sources, vias["vss"]), VSS_RAIL, vias["vss"], width / 2)

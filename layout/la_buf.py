@@ -404,7 +404,7 @@ def load_density(widths):
 if __name__ == "__main__":
     top, current_source, widths, feeds, vss_vias, vdd_vias = buffer()
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"buf_area_um2       = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
+    print(f"area_um2           = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
 
     vss, vss_where = vss_drop(current_source, vss_vias)
     vdd, vdd_where = vdd_drop(feeds, vdd_vias)

@@ -751,7 +751,7 @@ def density(widths):
 if __name__ == "__main__":
     top, sources, supplies, widths = block()
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"block_area_um2     = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
+    print(f"area_um2           = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
     drops = {"vss": vss_drop(sources, supplies["vss"]), "vdd": vdd_drop(supplies["vdd"])}
     worst, strips = density(widths)
     for net, (drop, where) in drops.items():

@@ -188,7 +188,7 @@ if __name__ == "__main__":
     top, widths = termination()
     (x0, y0), (x1, y1) = top.bounding_box()
     density, strips = strip_density(widths)
-    print(f"term_area_um2      = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
+    print(f"area_um2           = {(x1 - x0) * (y1 - y0):.0f}    ({x1 - x0:.2f} x {y1 - y0:.2f} um)")
     print(f"vss_drop_mv        = {0.0:.2f}    (no DC reaches vss, since the MIMs block it and the strips end on vcm)")
     print(f"density_ua_per_um  = {density:.1f}    ({strips})")
 
