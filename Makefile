@@ -273,20 +273,22 @@ schematic: build
 COMMIT     ?= $(shell git rev-parse --short HEAD)
 RECORDED   := ac.idd_ma ac.vcm_v ac.iref_v ac.zin_ohms power.ipd_wake_ua wake.en_to_pd_ns wake.fast_fall_ns \
               wake.bias_settle_ns burst.ready_ns
+EXTRACTED    = the extraction of every analog block, with la_wake co-simulated
 ON_SCHEMATIC = signoff sim of the same benches with --schematic at commit $(COMMIT), without mismatch samples
 
 corners:
 	$(PYTHON) -m perlim.report build/signoff/perlim/spec/values.csv \
-	    --run "the signoff run of signoff/perlim.toml at commit $(COMMIT)" \
+	    --run "the signoff run of signoff/perlim.toml at commit $(COMMIT)" --netlist "$(EXTRACTED)" \
 	    --schematic $(SCHEMATIC)/perlim/values.csv --schematic-run "$(ON_SCHEMATIC)" \
 	    $(RECORDED:%=--figure %) > doc/corners.rst
 	$(PYTHON) -m perlim.report build/signoff/perlim_blocks/spec/values.csv --config signoff/perlim_blocks.toml \
-	    --run "the signoff run of signoff/perlim_blocks.toml at commit $(COMMIT)" \
+	    --run "the signoff run of signoff/perlim_blocks.toml at commit $(COMMIT)" --netlist "$(EXTRACTED)" \
 	    --schematic $(SCHEMATIC)/perlim_blocks/values.csv --schematic-run "$(ON_SCHEMATIC)" > doc/corners_blocks.rst
 	@for config in perlim perlim_blocks; do \
 	    $(PYTHON) -m perlim.report build/signoff/$$config/spec/values.csv --config signoff/$$config.toml --cost-only \
 	        --run "the signoff run of signoff/$$config.toml at commit $(COMMIT)" \
 	        --schematic $(SCHEMATIC)/$$config/values.csv --schematic-run "$(ON_SCHEMATIC)"; \
+	    echo; \
 	done > doc/layout_cost.rst
 
 # ------------------------------------------------------------------------------

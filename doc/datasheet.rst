@@ -111,54 +111,65 @@ Clock clk                      125 MHz, 100 ps edges
 
 The table below holds every row of the specification and the project's own
 rows, each with its limit and its worst figure over the five corners in each
-setting. Run A is the signoff run of signoff/perlim.toml at commit d96cc07
+setting. Run A is the signoff run of signoff/perlim.toml at commit 783bb6c
 (SIGNOFF PASS, 45 of 45 rows and 4 of 4 planted faults), which simulates the
-extraction of la_core with the schematics of the other blocks and la_wake
-co-simulated in Icarus. The rows of the 2.5 Gb/s setting run the same benches
-with rate high, 400 ps bits and 75 ps edges, and integrate the noise up to
-2 GHz. Run B is the signoff run of signoff/perlim_core.toml at the same commit
-(SIGNOFF PASS), on la_core alone. "Extracted" marks a transistor figure of
-run A, "model" a figure of the chain model fitted in run A from each
-setting's own block runs, and "logic" a figure of la_wake's RTL in Icarus or
-of its routed layout. doc/corners.rst gives every corner, and the schematic
+extraction of every analog block (la_term, la_bias, la_core, la_buf and
+la_dcoc) with la_wake co-simulated in Icarus. The rows of the 2.5 Gb/s
+setting run the same benches with rate high, 400 ps bits and 75 ps edges,
+and integrate the noise up to 2 GHz. Run B is the signoff run of
+signoff/perlim_core.toml at the same commit (SIGNOFF PASS), on la_core
+alone, and run C that of signoff/perlim_blocks.toml (SIGNOFF PASS), which
+holds every analog block to DRC and LVS and runs the whole macro on their
+extractions for the four rows of the drawn blocks. "Extracted" marks a
+transistor figure of run A or C, "model" a figure of the chain model fitted
+in run A from each setting's own block runs, and "logic" a figure of
+la_wake's RTL in Icarus or of its routed layout. doc/corners.rst and
+doc/corners_blocks.rst give every corner, and section 4.1 the schematic
 beside the extraction.
 
 ==========================================  ==================  =================  =================  ==========  =====
 Parameter                                   Limit               1.25 Gb/s, worst   2.5 Gb/s, worst    Source      Run
 ==========================================  ==================  =================  =================  ==========  =====
-Gain at 100 MHz                             >= 40 dB            46.5 dB ff_hot     42.0 dB ff_hot     extracted   A
--3 dB bandwidth                             >= 625, 1250 MHz    1340 MHz ss_hot    1733 MHz ss_hot    extracted   A
--3 dB bandwidth, stretch                    >= 800, 1750 MHz    1340 MHz ss_hot    1733 MHz ss_hot,   extracted   A
+Gain at 100 MHz                             >= 40 dB            45.9 dB ff_hot     41.4 dB ff_hot     extracted   A
+-3 dB bandwidth                             >= 625, 1250 MHz    1343 MHz ss_hot    1738 MHz ss_hot    extracted   A
+-3 dB bandwidth, stretch                    >= 800, 1750 MHz    1343 MHz ss_hot    1738 MHz ss_hot,   extracted   A
                                                                                    missed
-Input noise, to 1 GHz and to 2 GHz          <= 200 uVrms        100.5 uVrms        136.7 uVrms        extracted   A
+Input noise, to 1 GHz and to 2 GHz          <= 200 uVrms        102.4 uVrms        139.6 uVrms        extracted   A
                                                                 ss_hot             ss_hot
-Eye, PRBS7 at 5 mVpp                        >= 400 mVpp         547 mVpp ss_cold   532 mVpp ss_cold   extracted   A
-DDJ, PRBS7 at 5 mVpp                        <= 0.15 UI          0.014 UI ss_hot    0.038 UI ss_hot    extracted   A
-Eye, PRBS7 at 1.2 Vpp                       >= 400 mVpp         546 mVpp ss_cold   548 mVpp ss_cold   extracted   A
-DDJ, PRBS7 at 1.2 Vpp                       <= 0.15 UI          0.013 UI ss_hot    0.130 UI ss_hot    extracted   A
+Eye, PRBS7 at 5 mVpp                        >= 400 mVpp         549 mVpp ss_cold   532 mVpp ss_cold   extracted   A
+DDJ, PRBS7 at 5 mVpp                        <= 0.15 UI          0.014 UI ss_hot    0.039 UI ss_hot    extracted   A
+Eye, PRBS7 at 1.2 Vpp                       >= 400 mVpp         548 mVpp ss_cold   553 mVpp ss_cold   extracted   A
+DDJ, PRBS7 at 1.2 Vpp                       <= 0.15 UI          0.013 UI ss_hot    0.137 UI ss_hot    extracted   A
 Bit errors, PRBS7 at 5 mVpp                 0                   0                  0                  extracted   A
-Wake, en to duty within 45 % to 55 %        <= 500 ns           168.7 ns ss_cold   188.0 ns ss_cold   extracted   A
-DDJ with mismatch, 10 samples at tt         <= 0.15 UI          0.019 UI           0.048 UI           extracted   A
-Wake with mismatch, 5 samples at tt         <= 500 ns           162.3 ns           .                  extracted   A
-Wake, 20 mV at the pins (own row)           <= 500 ns           171.9 ns ss_cold   .                  extracted   A
-DDJ of data after ready (own row)           <= 0.15 UI          0.046 UI ss_cold   0.071 UI ss_hot    extracted   A
+Wake, en to duty within 45 % to 55 %        <= 500 ns           200.7 ns ss_cold   218.4 ns ss_cold   extracted   A
+DDJ with mismatch, 10 samples at tt         <= 0.15 UI          0.016 UI           0.035 UI           extracted   A
+Wake with mismatch, 5 samples at tt         <= 500 ns           187.9 ns           .                  extracted   A
+Wake, 20 mV at the pins (own row)           <= 500 ns           197.5 ns ss_cold   .                  extracted   A
+DDJ of data after ready (own row)           <= 0.15 UI          0.052 UI ss_cold   0.066 UI ss_hot    extracted   A
 Rate change to ready and duty held (own)    <= 500 ns           .                  440.1 ns ss_cold   extracted   A
-Gain-cell peaking, x2 in la_core            <= 1 dB             0.48 dB ss_cold    0.97 dB ss_cold    extracted   A
-Offset loop phase margin, normal            >= 60 deg           70.3 deg ff_cold   78.8 deg ff_cold   extracted   A
-Offset loop phase margin, fast              >= 45 deg           51.6 deg ff_cold   64.9 deg ff_cold   extracted   A
-Enabled power, tt                           <= 65 mW            55.1 mW            56.5 mW            extracted   A
-Power-down current, vdd and iref, tt        <= 10 uA            7.09 uA            6.78 uA            extracted   A
-Sensitivity at BER 1e-12                    <= 4 mVpp           1.97 mVpp ss_hot   2.26 mVpp ss_hot   model       A
-Sensitivity, stretch                        <= 2 mVpp           1.97 mVpp ss_hot   2.26 mVpp ss_hot,  model       A
+Gain-cell peaking, x2 in la_core            <= 1 dB             0.49 dB ss_cold    0.98 dB ss_cold    extracted   A
+Offset loop phase margin, normal            >= 60 deg           69.4 deg ff_cold   78.2 deg ff_cold   extracted   A
+Offset loop phase margin, fast              >= 45 deg           53.3 deg ss_hot    65.9 deg ss_hot    extracted   A
+Enabled power, tt                           <= 65 mW            55.0 mW            56.3 mW            extracted   A
+Power-down current, vdd and iref, tt        <= 10 uA            7.12 uA            7.12 uA            extracted   A
+Sensitivity at BER 1e-12                    <= 4 mVpp           1.97 mVpp ss_hot   2.29 mVpp ss_hot   model       A
+Sensitivity, stretch                        <= 2 mVpp           1.97 mVpp ss_hot   2.29 mVpp ss_hot,  model       A
                                                                                    missed
-Model bandwidth error                       <= 10 %             1.10 % ss_cold     1.98 % ff_cold     model       A
+Model bandwidth error                       <= 10 %             0.95 % ff_cold     1.93 % ff_cold     model       A
 Sequencer testbench mismatches              0                   0                                     logic       A
 Sequencer unknown outputs after reset       0                   0                                     logic       A
 Sequencer setup slack, slow and fast        >= 0 ns             2.174 ns                              logic       A
 Sequencer hold slack, slow and fast         >= 0 ns             0.156 ns                              logic       A
 Sequencer routing and antenna violations    0                   0                                     logic       A
-Bandwidth of la_core alone                  >= 625 MHz          1462 MHz ss_hot                       extracted   B
+Bandwidth of la_core alone                  >= 625 MHz          1524 MHz ss_hot                       extracted   B
 DRC (Magic, KLayout) and LVS of la_core     clean, match        clean, match                          layout      B
+Eye at 5 mVpp, buffer drawn                 >= 400 mVpp         549 mVpp ss_cold                      extracted   C
+Input impedance at 1.25 GHz, termination    80 to 120 ohm       83.4 ohm ff_cold,                     extracted   C
+drawn                                                           114.3 ohm ss_hot
+Gain at 100 MHz, bias drawn                 >= 40 dB            45.9 dB ff_hot                        extracted   C
+Fast offset loop margin, la_dcoc drawn      >= 45 deg           53.3 deg ss_hot                       extracted   C
+DRC (Magic, KLayout) and LVS of every       clean, match        clean, match                          layout      C
+analog block
 ==========================================  ==================  =================  =================  ==========  =====
 
 The input noise is the output noise of .noise over the pin gain at 100 MHz.
@@ -172,28 +183,43 @@ burst run gives both the wake and the DDJ, with the preamble at 2.5 Gb/s.
 The rate change starts settled at 1.25 Gb/s with a 1010 at 20 mVpp and
 20 mV at the pins, raises rate and halves the 1010's bit on the same edge, and
 is timed from that edge to ready high with the duty held within 45 % to 55 %.
-Typical figures at tt in run A are 48.7 dB and 43.6 dB of gain, 1635 MHz and
-2114 MHz of bandwidth, 84.9 uVrms and 118.8 uVrms of input noise, and 675 mVpp
-and 626 mVpp of eye at 5 mVpp, in the 1.25 Gb/s and 2.5 Gb/s settings.
+Typical figures at tt in run A are 48.1 dB and 43.0 dB of gain, 1637 MHz and
+2117 MHz of bandwidth, 85.7 uVrms and 120.0 uVrms of input noise, and 675 mVpp
+and 615 mVpp of eye at 5 mVpp, in the 1.25 Gb/s and 2.5 Gb/s settings. The
+differential input impedance at 1.25 GHz is 98.9 ohm at tt.
 
 The 2.5 Gb/s setting meets every limit, but not the aims of its plan at the
-slow corners. Its DDJ at 1.2 Vpp is 0.130 UI at ss_hot and 0.111 UI at
+slow corners. Its DDJ at 1.2 Vpp is 0.137 UI at ss_hot and 0.117 UI at
 ss_cold against an aim of 0.06 UI, because x3's output recovers from overload
-through the buffer's input capacitance (design notes, section 1.8). Its
-bandwidth misses the 1750 MHz stretch by 17 MHz at ss_hot, and its sensitivity
-the 2 mVpp stretch at ss_hot. At the crossed corners of low resistors at
-1.62 V, which the sign-off's corners do not reach, its gain falls to 36.7 dB
-to 38.4 dB and its eye at 5 mVpp to 299 mVpp to 346 mVpp, and with high
-resistors at ff, 1.98 V and -40 C the gain cell peaks by 1.34 dB
-(crossed-corner record, design notes section 4). With mismatch at ss_cold two
-of ten burst samples pass 0.15 UI (section 3.11). These stand in
+through the buffer's input capacitance (design notes, sections 1.8 and 1.9).
+Its bandwidth misses the 1750 MHz stretch by 12 MHz at ss_hot, and its
+sensitivity the 2 mVpp stretch at ss_hot. At the crossed corners of low
+resistors at 1.62 V, which the sign-off's corners do not reach, its gain falls
+to 36.1 dB to 37.7 dB and its eye at 5 mVpp to 282 mVpp to 329 mVpp, and with
+high resistors at ff, 1.98 V and -40 C the gain cell peaks by 1.35 dB
+(crossed-corner records, design notes section 4). With mismatch at ss_cold
+two of ten burst samples pass 0.15 UI (section 3.11). These stand in
 signoff/pending.
 
-Every res_high_po of the macro is a set of parallel strips. Through a wake
-into a 1010 at 1.2 Vpp at the five corners the highest current density in
-any strip is 219 uA/um with rate low and 217 uA/um with rate high (density
-record of commit 1baa9be, ``make density``), within the 500 uA/um
-over which the kit models the resistor.
+Every res_high_po of the macro is a set of parallel strips. Each layout
+script prints the worst current density in its strips from the worst current
+that the block can put through them (section 8), at most 229.8 uA/um in
+la_buf's loads. Through a wake into a 1010 at 1.2 Vpp at the five corners the
+highest current density in any strip is 219 uA/um with rate low and 217 uA/um
+with rate high (density record of commit 1baa9be, ``make density``, with
+la_core extracted), within the 500 uA/um over which the kit models the
+resistor.
+
+4.1 Schematic and extraction
+----------------------------
+
+Each row's minimum, typical and maximum over the corners, on the schematic
+of every block and on the extraction of every block, are set side by side
+below, so that the cost of the layout shows. The drawn blocks take 13 % to
+15 % of the bandwidth, about 0.06 UI of the overload jitter at 2.5 Gb/s and
+up to 29 ns of the wake at ss_cold, and move the other rows by a few percent.
+
+.. include:: layout_cost.rst
 
 5. Sequencer timing
 ===================
@@ -294,18 +320,63 @@ duty of every period of the 1010 at 20 mVpp and the window of the wake row:
 
 .. image:: wake.png
 
-The drawn gain-cell chain la_core, 193.2 um by 69.7 um, with x1 at the left,
-drawn by layout/plot.py from the layout that ``make build`` writes:
+8. Layout
+=========
+
+Every analog block is drawn by its own gdstk script in layout/ and passes DRC
+in Magic and KLayout and netgen LVS (run C). The blocks are placed for the
+assembly of the macro with the signal flowing left to right from la_term
+through la_core to la_buf, la_dcoc under la_core with its correction pair
+under x1 and its divider under x3, and la_bias under la_buf. Their outlines
+take 355.6 um by 179.8 um, and the wiring between them is an estimate in
+cells/perlim.spice until the macro is assembled. The picture below, drawn by
+layout/plot.py from the layouts that ``make build`` writes, shows the five
+blocks at their places, la_core at the top middle.
+
+.. image:: floorplan.png
+   :width: 100 %
+
+The table below gives each block's size, its worst static drop from a device
+to its rail's pin label and its worst resistor current density, as its
+script prints them from its own shapes with the typical sheet resistances of
+the kit. The densities take the worst current that the block can put through
+a strip at any corner, with a cell or the buffer fully switched and the
+termination at 1.2 Vpp.
+
+=========  =================  ==========  ========  ========  ================================
+Block      Size (um)          Area (um2)  vss drop  vdd drop  Worst resistor density
+                                          (mV)      (mV)
+=========  =================  ==========  ========  ========  ================================
+la_term    61.24 x 58.00      3552        0         .         212.3 uA/um, inp strips, ff_cold
+la_bias    97.19 x 35.00      3401        0.55      0.16      80.9 uA/um, xrv, ff_cold
+la_core    193.20 x 69.70     13466       1.37      .         210.0 uA/um, x1 stage A, ff_hot
+la_buf     89.60 x 69.70      6245        0.69      1.78      229.8 uA/um, loads, ff_hot
+la_dcoc    193.20 x 110.10    21271       2.31      0.58      167.5 uA/um, correction, ff_hot
+=========  =================  ==========  ========  ========  ================================
+
+la_core's vss and la_buf's rails are joined at their middles, where their
+labels are, and la_dcoc's vss at its left end. la_term's strips and MIMs pass
+no DC current to vss. Magic extracts capacitance only, so the wiring
+resistance of la_term's links (about 2.5 ohm across the pins, from the shapes)
+is not in the input impedance below.
+
+The four rows of the drawn blocks at every corner, from run C, are set out
+below.
+
+.. include:: corners_blocks.rst
+
+The drawn gain-cell chain la_core alone, 193.2 um by 69.7 um, with x1 at the
+left:
 
 .. image:: la_core_layout.png
 
-8. Open items
+9. Open items
 =============
 
 Every row of the specification and every own row of both settings is met at
 the five corners. The items below are budgets and aims of the design plan
 that are not met, and they stand in signoff/pending with their analysis and
-attempts, beside the blocks not drawn yet.
+attempts.
 
 =======================  ====================================================
 Item                     State
@@ -323,12 +394,14 @@ Drift after fast mode    The duty of a 1010 moves by 0.7 % to 1.1 % over the
                          microsecond after fast falls, most likely because
                          the normal loop settles on another null than the
                          fast one when data are present.
-Overload jitter at       0.130 UI at ss_hot and 0.111 UI at ss_cold at
+Overload jitter at       0.137 UI at ss_hot and 0.117 UI at ss_cold at
 2.5 Gb/s                 1.2 Vpp against an aim of 0.06 UI, set by x3's
                          recovery into the buffer's input.
-2.5 Gb/s setting at      36.7 dB to 38.4 dB of gain and 299 mVpp to
-crossed corners          346 mVpp of eye at 5 mVpp with low resistors at
-                         1.62 V, and 1.34 dB of cell peaking with high
+2.5 Gb/s setting at      36.1 dB to 37.7 dB of gain and 282 mVpp to
+crossed corners          329 mVpp of eye at 5 mVpp with low resistors at
+                         1.62 V, and 1.35 dB of cell peaking with high
                          resistors at ff, 1.98 V, -40 C, corners that the
-                         sign-off does not reach.
+                         sign-off does not reach. The 1.25 Gb/s setting
+                         keeps 40.1 dB at ss, 1.62 V, 85 C with low
+                         resistors.
 =======================  ====================================================
