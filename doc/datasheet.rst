@@ -38,15 +38,16 @@ block distributes the reference current and powers every block down.
        +-------+-------+
                v
             x1 la_gain --> x2 la_gain --> x3 la_gain --+--> la_buf --> outp, outn
-               ^ osp, osn   (la_core, drawn)           |
+               ^ osp, osn   (la_core)                  |
                |                                       |
                +-- la_dcoc: correction pair <-- OTAs <-+
                                                  ^ fast
     iref --> la_bias --> tail bias lines, pd and rate gating, vcm and loop references
     en, rate, clk, rst_n --> la_wake --> pd, fast, ready, rate (analog)
 
-The analog part is the subcircuit perlim in cells/perlim.spice, with the
-three gain cells drawn as la_core (layout/la_core.py). la_wake is
+The analog part is the subcircuit perlim in cells/perlim.spice. Every
+analog block is drawn by its own script in layout/ (section 8), with the
+three gain cells as one block, la_core. la_wake is
 synthesisable SystemVerilog (rtl/la_wake.sv) that the stock OpenROAD flow
 places and routes on sky130_fd_sc_hd.
 
@@ -74,9 +75,9 @@ vdd, vss     supply     1.62 V to 1.98 V
 
 The iref pin feeds la_bias's input diode through a switch that opens in
 power-down. Enabled, it sits at 0.91 V at tt, 0.84 V at ff_hot and 1.16 V at
-ss_cold (iref_v of the ac bench at its operating point in run A of section 4,
-la_bias on its schematic). A reference source from vdd must therefore hold its 100 uA with
-0.46 V across it at 1.62 V.
+ss_cold (iref_v of the ac bench at its operating point in run A of section
+4). A reference source from vdd must therefore hold its 100 uA with 0.46 V
+across it at 1.62 V.
 
 la_wake drives the analog part's pd (power-down, active high), fast (fast
 settle, active high) and rate pins, the last from its own register of the

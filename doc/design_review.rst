@@ -282,9 +282,9 @@ otherwise, and doc/design_notes.rst holds the recorded runs.
      - moderate
      - The locked rows of the drawn blocks hold the termination to its input
        impedance at 1.25 GHz and the buffer to the eye of PRBS7 at 5 mVpp on
-       the whole macro. Not built yet: the blocks are not drawn, and the rows
-       stand in signoff/pending.
-     - termination_impedance and buffer_swing, once the blocks are drawn.
+       the whole macro, with every analog block drawn and extracted. The ac
+       bench prints the impedance from the current in the source's 50 ohm.
+     - termination_impedance and buffer_swing in the signoff run of signoff/perlim_blocks.toml at commit 783bb6c (83.4 ohm to 114.3 ohm, and 549 mVpp at worst).
    * - 24
      - Model parameters fitted in the 1.25 Gb/s setting would miss the
        faster setting's bandwidth by 17 %.
