@@ -137,38 +137,32 @@ runs every configuration in signoff/ whole, each ngspice run under GNU time,
 and prints each configuration's verdict with a table of its CPU time by bench
 and its wall time.
 
-The signoff run of signoff/perlim.toml at commit d96cc07 took 76.7 minutes
-of CPU time and 25.4 minutes of wall time on 8 cores, run beside the
-sign-off of commit 668b52d, which took 45.7 minutes of CPU time there, with
-record runs beside both. signoff/perlim_core.toml takes about 100 seconds.
-`make signoff-cpu` runs the sign-off with every ngspice run timed and prints
-the table below (CPU minutes by bench, both commits side by side on one
-machine). The whole sign-off must stay under 200 CPU-minutes, so that CI
-fits its 120 minutes on a 2-core machine. doc/design_notes.rst section 3.10
-gives the step limits behind these times, and section 5.1 the record of each
-commit.
+The signoff run of signoff/perlim.toml at commit 783bb6c took 81.6 minutes
+of CPU time and 18.8 minutes of wall time alone on 8 cores, with 1.7 CPU
+minutes for signoff/perlim_blocks.toml and 0.5 for signoff/perlim_core.toml.
+Run side by side with the sign-off of commit 4330cca, the commit before the
+blocks were drawn, the same netlists took 105.7 CPU minutes against 73.8
+(table below, CPU minutes by bench from `make signoff`). The whole sign-off
+must stay under 200 CPU-minutes, so that CI fits its 120 minutes on a 2-core
+machine. doc/design_notes.rst section 3.10 gives the step limits behind these
+times, and section 5.1 the record of each commit.
 
-| Bench | Runs at d96cc07 | 668b52d | d96cc07 |
+| Bench | Runs at 2569680 | 4330cca | 2569680 |
 |---|---|---|---|
-| wake | 12 | 22.9 | 24.6 |
-| burst | 6 | 5.8 | 14.7 |
-| model | 20 | 4.9 | 10.9 |
-| model, fault dcoc_divider | 20 | 5.6 | 9.1 |
-| power | 2 | 1.8 | 5.1 |
-| rate_change | 1 | | 4.2 |
-| prbs_small | 30 | 1.1 | 2.9 |
-| prbs_large | 10 | 0.4 | 1.0 |
+| wake | 12 | 23.9 | 42.0 |
+| burst | 6 | 13.2 | 15.5 |
+| model | 20 | 10.9 | 14.7 |
+| model, fault dcoc_divider | 20 | 9.7 | 12.8 |
+| power | 2 | 4.5 | 5.3 |
+| rate_change | 1 | 3.7 | 5.0 |
+| prbs_small | 30 | 2.5 | 3.7 |
+| prbs_large | 10 | 1.1 | 1.5 |
 | prbs_small, fault dcoc_polarity | 1 | 0.1 | 0.1 |
-| ac, fault rate_clamp_phase | 5 | | 0.1 |
-| ac, gain_loop, dcoc_loop | 30 | 0.3 | 0.6 |
-| Sign-off in all | | 45.7 | 76.7 |
-
-.ci/run on a fresh clone of commit 98ed8fc, with shared/ beside it, CI=true
-and an empty HOME, alone on the 8-core machine, exited 0 in 15.0 minutes of
-wall time and 62.7 minutes of user CPU (pytest 198 passed, both
-configurations SIGNOFF PASS). The same run of commit 668b52d read 7.7 and
-37.3 minutes on another day, so those two figures were not taken side by
-side; the table above was.
+| ac, fault rate_clamp_phase | 5 | 0.1 | 0.1 |
+| ac, gain_loop, dcoc_loop | 30 | 0.6 | 0.8 |
+| signoff/perlim.toml in all | | 73.8 | 105.7 |
+| signoff/perlim_blocks.toml in all | 15 | | 2.2 |
+| signoff/perlim_core.toml in all | 5 | | 0.6 |
 
 Longer runs are make targets, outside CI, whose results are in
 doc/design_notes.rst: `make records` (PRBS after a preamble, the wake with
