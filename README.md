@@ -164,6 +164,14 @@ times, and section 5.1 the record of each commit.
 | signoff/perlim_blocks.toml in all | 15 | | 2.2 |
 | signoff/perlim_core.toml in all | 5 | | 0.6 |
 
+.ci/run on a fresh clone of commit 7c410df, with shared/ beside it, CI=true
+and an empty HOME, alone on the 8-core machine, exited 0 in 23.0 minutes of
+wall time and 94.9 minutes of user CPU (pytest 203 passed, the three
+configurations SIGNOFF PASS). Its sign-off of signoff/perlim.toml took 93.2
+CPU-minutes and 21.7 minutes of wall time, that of signoff/perlim_blocks.toml
+1.9 and 0.5, and that of signoff/perlim_core.toml 0.5 and 0.3, with the CPU
+of every bench printed in its log.
+
 Longer runs are make targets, outside CI, whose results are in
 doc/design_notes.rst: `make records` (PRBS after a preamble, the wake with
 larger offsets, the la_dcoc operating point, the correction range),
