@@ -315,16 +315,20 @@ def fingers(cell, x0, bottom, width, length, columns, gates, up, polarity="n", d
     return island, stubs
 
 
+def stub_via(cell, x, start, direction, y):
+    """met1 from a stub's end at start to a via1 on the track at height y."""
+    end = y + direction * VIA_LANDING
+    strip(cell, x, min(start, end), max(start, end))
+    via1(cell, x, y)
+
+
 def wire(cell, stubs, tracks, reach=None):
     """Stubs of the nets in tracks down or up to them, and the tracks under their vias."""
     spans = {}
     for x, net, start, direction in stubs:
         if net not in tracks:
             continue
-        y = tracks[net]
-        end = y + direction * VIA_LANDING
-        strip(cell, x, min(start, end), max(start, end))
-        via1(cell, x, y)
+        stub_via(cell, x, start, direction, tracks[net])
         spans.setdefault(net, []).append(x)
     for net, xs in (reach or {}).items():
         spans.setdefault(net, []).extend(xs)
@@ -398,10 +402,7 @@ def channel(cell, name, stubs, risers):
         if net == "vdd":
             strip(cell, x, VDD_RAIL - 0.3, start)
             continue
-        y = tracks[net]
-        end = y + direction * VIA_LANDING
-        strip(cell, x, min(start, end), max(start, end))
-        via1(cell, x, y)
+        stub_via(cell, x, start, direction, tracks[net])
         spans.setdefault(net, []).append(x)
     for net, x, channels, _, _ in risers:
         if name in channels:
