@@ -101,11 +101,17 @@ Temperature                    -40 C to 85 C
 Data rate                      1.25 Gb/s with rate low, 2.5 Gb/s with rate
                                high, NRZ
 Input                          DC-coupled from 50 ohm a side, at the common
-                               mode of vcm
+                               mode of vcm, with at most 27 mV of DC offset
+                               at the pins
 Output load                    100 ohm differential and 0.5 pF a side
 Reference current iref         100 uA from a PMOS mirror
 Clock clk                      125 MHz, 100 ps edges
 =============================  ==============================================
+
+The offset limit is the smallest correction range over the five corners in
+the range record of commit 5e1ef7a on the schematic (design notes, section
+1.2), 27.8 mV at ff_cold, rounded down. Section 6 says what a larger offset
+does.
 
 4. Electrical characteristics
 =============================
@@ -279,6 +285,12 @@ and 0.156 ns of hold slack.
 With pd set every tail, mirror and reference of the analog part carries no
 current, the iref path and the vcm feed are open, vbr is held at vss, and the
 integrating capacitor is shorted, so every wake starts from zero correction.
+
+A DC offset at the pins beyond the range of section 3 drives the loop's
+integrator to a rail, where small data no longer toggle the output. Once the
+offset is back within range the loop recovers only slowly, and a wake (en
+low, then high) clears the integrator at once.
+
 In run A the power bench simulates la_wake's synthesised netlist on the kit's
 cell SPICE with clk running at 125 MHz while the macro sleeps, and reads the
 figures below at tt over ten clock periods from 72 ns after pd rises, with the
